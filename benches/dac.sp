@@ -1,0 +1,40 @@
+dac: threshold DAC steps at the comparator input, codes 0 to 31 with the input at rest
+.include benches/stim/dac_codes.inc
+
+* SUPPLY, BIAS AND CONTROL
+vdd vdd 0 {vdd}
+ibias vdd ibias dc 20u
+vclk clk_drive 0 pulse({vdd} 0 2n 80p 80p 5.92n 25n)
+rclk clk_drive clk 50
+vrst rst_drive 0 pwl(0 0 13n 0 13.1n {vdd})
+rrst rst_drive rst_n 1k
+vround round_drive 0 0
+
+* BLOCKS
+* the integrator inputs rest at VCM through the squarer's load resistance, so only the DAC moves the output
+xbias ibias ib_lna ib_sq ib_int ib_dac vcm vdd 0 bias
+rrestp vcm inp 1k
+rrestn vcm inn 1k
+xint inp inn outp outn sump sumn win_a win_b dump vcm ib_int vdd 0 integrator
+xdac sump sumn d4 d3 d2 d1 d0 dac_round win_b ib_dac vdd 0 dac
+xcmp outp outn strobe rx_data done dump vdd 0 comparator
+xphase clk rst_n win_a win_b strobe bitclk rst_sync vdd 0 phase
+xd4 d4 code4_drive vdd 0 sg13g2_buf_1
+xd3 d3 code3_drive vdd 0 sg13g2_buf_1
+xd2 d2 code2_drive vdd 0 sg13g2_buf_1
+xd1 d1 code1_drive vdd 0 sg13g2_buf_1
+xd0 d0 code0_drive vdd 0 sg13g2_buf_1
+xdr dac_round round_drive vdd 0 sg13g2_buf_1
+
+.tran 0.2n 1827n 0 1n
+
+.control
+set wr_vecnames
+set wr_singlescale
+save bitclk strobe rst_sync outp outn
+run
+let cmp_p = v(outp)
+let cmp_n = v(outn)
+wrdata dac.txt bitclk strobe rst_sync cmp_p cmp_n
+.endc
+.end

@@ -1,0 +1,39 @@
+* StrongARM comparator with SR NAND latch, decision and dump gates
+.subckt comparator inp inn strobe rx_data done dump vdd vss
+
+* INPUT PAIR AND TAIL
+* 8/1 um pair for about 1.4 mV sigma offset; the long channel also lowers its threshold at VCM
+xm1 dp inp tail vss sg13_lv_nmos w=8u l=1u ng=4
+xm2 dn inn tail vss sg13_lv_nmos w=8u l=1u ng=4
+xtail tail strobe vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+
+* REGENERATION
+* outn falls when inp is the higher input
+xm3 outn outp dp vss sg13_lv_nmos w=2u l=0.13u
+xm4 outp outn dn vss sg13_lv_nmos w=2u l=0.13u
+xm5 outn outp vdd vdd sg13_lv_pmos w=2u l=0.13u
+xm6 outp outn vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* PRECHARGE
+xr1 outn strobe vdd vdd sg13_lv_pmos w=1u l=0.13u
+xr2 outp strobe vdd vdd sg13_lv_pmos w=1u l=0.13u
+xr3 dp strobe vdd vdd sg13_lv_pmos w=1u l=0.13u
+xr4 dn strobe vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* SR LATCH
+* both inputs sit high during precharge, so RX_DATA holds the last decision until the next strobe
+xset data outn data_n vdd vss sg13g2_nand2_1
+xrst data_n outp data vdd vss sg13g2_nand2_1
+xout rx_data data vdd vss sg13g2_buf_2
+
+* DONE AND DUMP
+xdone done_raw outp outn vdd vss sg13g2_nand2_1
+xdonebuf done done_raw vdd vss sg13g2_buf_1
+xdump dump_raw strobe done_raw vdd vss sg13g2_and2_1
+xdumpbuf dump dump_raw vdd vss sg13g2_buf_4
+
+* WIRE LOADS
+xw1 outp vss cparasitic c=3f
+xw2 outn vss cparasitic c=3f
+xw3 dump vss cparasitic c=20f
+.ends comparator
