@@ -26,13 +26,11 @@ xd1 d1 code1_drive vdd 0 sg13g2_buf_1
 xd0 d0 code0_drive vdd 0 sg13g2_buf_1
 xdr dac_round round_drive vdd 0 sg13g2_buf_1
 
-.tran 0.2n 1827n 0 1n
-
 .control
 set wr_vecnames
 set wr_singlescale
 save bitclk strobe rst_sync outp outn
-run
+tran 0.2n 1827n 0 1n
 let cmp_p = v(outp)
 let cmp_n = v(outn)
 wrdata dac.txt bitclk strobe rst_sync cmp_p cmp_n

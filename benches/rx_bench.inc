@@ -35,17 +35,16 @@ abridge_out [dig_c4 dig_c3 dig_c2 dig_c1 dig_c0 dig_round dig_done dig_range dig
 + trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 thr_code4 thr_code3 thr_code2 thr_code1 thr_code0] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 
-* SUPPLY POWER OVER THE DATA BITS
-.meas tran idd_avg avg i(vdd) from=677n to=1877n
-.meas tran power_mw param='-idd_avg*vdd*1e3'
-
-.tran 0.2n 1977n 0 1n
-
 .control
 set wr_vecnames
 set wr_singlescale
-save bitclk rx_data strobe rst_sync xrx.outp xrx.outn trim_done trim_range trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 thr_code4 thr_code3 thr_code2 thr_code1 thr_code0 code4 code3 code2 code1 code0 round vdd#branch
-run
+save bitclk rx_data xrx.strobe rst_sync xrx.outp xrx.outn trim_done trim_range trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 thr_code4 thr_code3 thr_code2 thr_code1 thr_code0 code4 code3 code2 code1 code0 round vdd#branch
+tran 0.2n 1977n 0 1n
+meas tran idd_avg avg i(vdd) from=677n to=1877n
+meas tran vdd_level avg v(vdd) from=677n to=1877n
+let power_mw = -1e3*idd_avg*vdd_level
+print power_mw
+let strobe = v(xrx.strobe)
 let cmp_p = v(xrx.outp)
 let cmp_n = v(xrx.outn)
 wrdata rx.txt bitclk rx_data strobe rst_sync cmp_p cmp_n trim_done trim_range trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 thr_code4 thr_code3 thr_code2 thr_code1 thr_code0 code4 code3 code2 code1 code0 round

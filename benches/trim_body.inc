@@ -25,7 +25,7 @@ xd0 d0 code0 vdd 0 sg13g2_buf_1
 xdr dac_round round vdd 0 sg13g2_buf_1
 
 * TEST CURRENT
-* 3.33 nA a code into sump and out of sumn in window B only, 0.04 mV a code at the comparator input
+* 3.33 nA a code into sump and out of sumn in window B only, about 0.16 mV a code at the comparator input
 btest sumn sump i='3.333n*(64*v(test6)+32*v(test5)+16*v(test4)+8*v(test3)+4*v(test2)+2*v(test1)+v(test0)-64*vdd)/vdd*v(win_b)/vdd'
 
 * TRIM LOGIC AND TESTER
@@ -39,13 +39,11 @@ abridge_out [dig_c4 dig_c3 dig_c2 dig_c1 dig_c0 dig_round dig_done dig_range
 + trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 test6 test5 test4 test3 test2 test1 test0] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 
-.tran 0.2n 1877n 0 1n
-
 .control
 set wr_vecnames
 set wr_singlescale
 save bitclk strobe rst_sync outp outn rx_data code4 code3 code2 code1 code0 round test6 test5 test4 test3 test2 test1 test0 trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 trim_done trim_range
-run
+tran 0.2n 1877n 0 1n
 let cmp_p = v(outp)
 let cmp_n = v(outn)
 wrdata trim.txt bitclk strobe rst_sync cmp_p cmp_n rx_data code4 code3 code2 code1 code0 round test6 test5 test4 test3 test2 test1 test0 trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 trim_done trim_range

@@ -20,14 +20,20 @@ xr2 outp strobe vdd vdd sg13_lv_pmos w=1u l=0.13u
 xr3 dp strobe vdd vdd sg13_lv_pmos w=1u l=0.13u
 xr4 dn strobe vdd vdd sg13_lv_pmos w=1u l=0.13u
 
+* OUTPUT INVERTERS
+* The latch gates load outp and outn differently in each latch state, which made the comparator repeat its
+* last decision for inputs under 0.4 mV. Equal inverters isolate the latch.
+xsetinv set outn vdd vss sg13g2_inv_1
+xrstinv reset outp vdd vss sg13g2_inv_1
+
 * SR LATCH
-* both inputs sit high during precharge, so RX_DATA holds the last decision until the next strobe
-xset data outn data_n vdd vss sg13g2_nand2_1
-xrst data_n outp data vdd vss sg13g2_nand2_1
+* both inputs sit low during precharge, so RX_DATA holds the last decision until the next strobe
+xset data_n set data vdd vss sg13g2_nor2_1
+xrst data reset data_n vdd vss sg13g2_nor2_1
 xout rx_data data vdd vss sg13g2_buf_2
 
 * DONE AND DUMP
-xdone done_raw outp outn vdd vss sg13g2_nand2_1
+xdone done_raw set reset vdd vss sg13g2_or2_1
 xdonebuf done done_raw vdd vss sg13g2_buf_1
 xdump dump_raw strobe done_raw vdd vss sg13g2_and2_1
 xdumpbuf dump dump_raw vdd vss sg13g2_buf_4

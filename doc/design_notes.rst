@@ -1,0 +1,97 @@
+Design notes
+============
+
+Each entry is a design failure met while building the receiver, with its cause and the fix now in the design.
+
+LNA
+---
+
+- **Gain short of plan.** Loads sized for 16 dB at low frequency gave 11.5 dB at 4.5 GHz, because each output
+  sees about 150 fF (the squarer's input is about 107 fF a side). A cascoded common-source stage reached
+  13.1 dB at tt but starved at slow_hot. The gain of each side at 4.5 GHz is bounded by its transconductance over
+  its output capacitance, and the common-gate side is held near 10 mS by the input match. We settled at about
+  13 dB and carry the shortfall in the level plan.
+- **Wide single-finger PMOS.** A 35 um single-finger PMOS mirror gave about a third of its expected current and
+  starved the common-gate replica. Every PMOS copy is now built from 4 um fingers.
+- **Replica finger width.** NMOS current per micron depends on finger width (36.6 uA/um at 2 um against 48 at
+  8 um), so a narrower replica was about 20% off. Each replica is now exactly one finger of its main device.
+- **Cascode at slow_hot.** A cascode with its gate at VDD left the common-source stage about 0.3 V at 1.08 V while
+  the rsil load dropped 0.66 V, so the stage went into triode and lost 2.7 dB. The cascode was dropped and the
+  common-source width trimmed from 80 to 64 um to pay for the Miller capacitance on the pad.
+- **S11 at slow_hot.** The input conductance falls from 14.8 to 12.0 mS at slow_hot (rsil up, mobility down). It
+  is now set to about 15 mS at tt.
+- **Source noise temperature.** An instance ``temp=`` on a resistor makes ngspice compute its noise at 300.15 K
+  plus the given value, whatever ``.temp`` is. The lna bench takes the source resistor's own noise out and adds
+  4kTR at 290 K in its place. rsil was checked to make thermal noise in ``.noise``.
+
+Integrator
+----------
+
+- **Mirror finger width.** The tail and the unit mirror device had different finger widths, so the ratio was off
+  and the output common mode moved 130 mV. Every mirror family now uses one finger width (4 um NMOS, 3 um PMOS).
+- **First CMFB on the NMOS sinks.** It went through two mirrors, which left a pole near 500 MHz and too little
+  range (70 to 140 mV of common-mode error). The CMFB pairs now drive a diode whose gate sets part of the PMOS
+  fold sources.
+- **Cascode bias at slow_hot.** A diode sized with no margin set the PMOS cascode gate at 0.14 V, which pushed the
+  cascodes into triode. It is now 0.8/0.4 um.
+- **Differential phase margin of 53 to 62 degrees.** A fold-node pole near 0.8 GHz came from wide L = 0.5 um PMOS
+  sources. They are now L = 0.3 um, with 0.22 pF from each output to ground and 0.38 pF across the outputs.
+- **Window switch at slow_cold.** The transmission gate was about 1 kohm near 0.65 V, so its PMOS was widened
+  to 40 um.
+
+Threshold DAC
+-------------
+
+- **Bit weights.** The first DAC made its bits from single devices of 1, 2, 4, 8 and 16 um at mixed finger
+  widths. The dac bench (tt, schematic) gave an LSB of 1.31 mV, bit 1 of 2.34 mV and a 0.19 mV step at the
+  midscale carry, because current per micron depends on finger width. Every source is now a count of identical
+  1/4 um fingers, and the NMOS reference mirror likewise.
+- **Charge lost at the source nodes.** With the bits fixed, the charge of a step still fell from 93% of its
+  ideal value at the MSB to 67% at the LSB (dac charge check, tt, summing nodes held at 0.76 V). Each bit's
+  source node swings between the idle level and the summing-node level when window B opens, and the fixed
+  capacitance of its own steering switches takes that charge out of the bit. The steering switches now scale
+  with the bit, and the spill diode (1/8 um) holds the idle level near 0.75 V. The LSB charge is then within
+  7% of ideal and the MSB within 2%.
+
+- **Nanoamp sources.** Scaled to the weak signal (about 5 nA a finger), the collecting-node DAC gave steps of
+  0.025 mV instead of about 0.9 mV (dac bench, tt). The source nodes swing with the collecting node at every
+  window edge and, at a few nA, cannot recharge within the window. Every source is now split in two halves
+  that always flow into a summing node: one half to each side outside window B, both to the side the code
+  picks in window B. The source nodes then move only by the summing nodes' difference.
+- **Switch charge at the window edges.** With steering switches scaled to the bits, code 0 moved 4 fC
+  (about 16 LSB) between the summing nodes (DAC alone, summing nodes held at 0.76 V, tt). The gate that leads
+  is the same at both window edges, so the switches make before break at one edge and break before make at the
+  other, and the charge dumped on a floating source node lands on the new side. Minimum-size switches
+  (0.15/0.13 um) carry the few nA with about 15 mV of drop and leave 0.04 fC, so the same check gives the
+  charge of code 0, 1 and 16 within 0.04 fC of the current times the window.
+
+Level plan
+----------
+
+- **Weak signal charge.** The plan gave a 20 mV one 30 mV at the comparator with 1 pF feedback caps. The core
+  bench (core_law, tt, schematic) gave 0.27 mV for a 20 mV peak differential burst at the squarer input, and
+  K A^2 with K = 0.67 uV/mV^2, so a 20 mV one (about 41 mV at the squarer after 13.2 dB of LNA gain) brings
+  only about 1.1 fC. The squarer is near its gain optimum with rsil loads (its bench, all corners, about
+  11 V^-1 of conversion gain), and the LNA is capacitance-bound near 13 dB. We took the feedback caps to 0.25 pF
+  and the DAC's half cell to about 8 nA, so the weak one reads about 4.5 mV and the threshold step of three
+  codes sits near 60% of it. The ratio of the weak signal to the OTA's offset is unchanged by this, so the DAC
+  span against mismatch stays an open item (signoff/pending).
+
+Comparator
+----------
+
+- **Decision memory.** The SR NAND latch loaded outp and outn through NAND inputs whose capacitance depends on
+  the latch state. A standalone check (phase and comparator, tt, inputs alternating between +-20 mV and a small
+  test value) showed the comparator repeating its previous decision for every input up to 0.4 mV. Equal
+  inverters now isolate the latch, which is a NOR latch behind them, and the same check resolves 0.05 mV in
+  both directions.
+
+Benches
+-------
+
+- **Simulation run twice.** A deck with a ``.tran`` line and a ``.control`` block that calls ``run`` is
+  simulated twice in batch mode, and the second run cannot reuse the Icarus co-simulation. The first rx_weak run
+  took 20 minutes this way and lost its table. Every deck with a control block now calls ``tran`` there and has
+  no ``.tran`` line.
+- **Solver tolerance.** The dac bench at tt gave the same 32 levels within 0.05 mV with reltol 1e-3 and 1e-4,
+  in half the time. The configuration keeps ngspice's default reltol with method=gear.

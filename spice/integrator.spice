@@ -1,0 +1,85 @@
+.subckt integrator inp inn outp outn sump sumn win_a win_b dump vcm ib vdd vss
+xota sump sumn outp outn cmfb cmfb vcm ib vdd vss integrator_ota
+xnet inp inn outp outn sump sumn win_a win_b dump vdd vss integrator_network
+.ends integrator
+
+* The CMFB control net has two ports so that ota_loop can break the common-mode loop there.
+.subckt integrator_ota inp inn outp outn cmfb_out cmfb_in vcm ib vdd vss
+
+* BIAS
+xmref ib ib vss vss sg13_lv_nmos w=8u l=1u ng=2 $ NMOS unit, 20 uA at low overdrive
+xmbp vbp ib vss vss sg13_lv_nmos w=8u l=1u ng=2 $ one unit into the PMOS reference
+xmpd vbp vbp vdd vdd sg13_lv_pmos w=6u l=0.3u ng=2 $ PMOS unit, 3 um fingers like the fold sources
+xmbnc vbnc vbp vdd vdd sg13_lv_pmos w=6u l=0.3u ng=2 $ one unit into the NMOS cascode bias
+xmdnc vbnc vbnc vss vss sg13_lv_nmos w=0.6u l=0.5u $ narrow, leaves about 0.2 V across the sinks
+xmbpc vbpc ib vss vss sg13_lv_nmos w=8u l=1u ng=2 $ one unit into the PMOS cascode bias
+xmdpc vbpc vbpc vdd vdd sg13_lv_pmos w=0.8u l=0.4u $ narrow, leaves about 0.25 V across the fold sources
+
+* INPUT PAIR
+xm1 foldn inp tail vss sg13_lv_nmos w=48u l=0.5u ng=8 $ long channel, low threshold keeps the tail saturated at vcm
+xm2 foldp inn tail vss sg13_lv_nmos w=48u l=0.5u ng=8 $ long channel, low threshold keeps the tail saturated at vcm
+xmtail tail ib vss vss sg13_lv_nmos w=240u l=1u ng=60 $ 30 units, 0.6 mA
+
+* FOLDED CASCODE
+xmsn foldn vbp vdd vdd sg13_lv_pmos w=96u l=0.3u ng=32 $ 16 units, fixed part of the fold current
+xmsp foldp vbp vdd vdd sg13_lv_pmos w=96u l=0.3u ng=32 $ 16 units, fixed part of the fold current
+xmtn foldn cmfb_in vdd vdd sg13_lv_pmos w=48u l=0.3u ng=16 $ 8 units, CMFB part, covers the corner spread
+xmtp foldp cmfb_in vdd vdd sg13_lv_pmos w=48u l=0.3u ng=16 $ 8 units, CMFB part, covers the corner spread
+xmcn outn vbpc foldn vdd sg13_lv_pmos w=64u l=0.4u ng=16 $ wide for output swing at 1.08 V
+xmcp outp vbpc foldp vdd sg13_lv_pmos w=64u l=0.4u ng=16 $ wide for output swing at 1.08 V
+xmncn outn vbnc botn vss sg13_lv_nmos w=24u l=0.5u ng=6 $ 0.5 um for output resistance
+xmncp outp vbnc botp vss sg13_lv_nmos w=24u l=0.5u ng=6 $ 0.5 um for output resistance
+xmkn botn ib vss vss sg13_lv_nmos w=88u l=1u ng=22 $ 11 units, 0.22 mA
+xmkp botp ib vss vss sg13_lv_nmos w=88u l=1u ng=22 $ 11 units, 0.22 mA
+
+* COMMON-MODE FEEDBACK
+xmc1 sense outp ctail1 vss sg13_lv_nmos w=24u l=2u ng=6 $ 2 um for a low threshold, linear over 175 mV
+xmc2 cmfb_out vcm ctail1 vss sg13_lv_nmos w=24u l=2u ng=6 $ matches xmc1
+xmc3 sense outn ctail2 vss sg13_lv_nmos w=24u l=2u ng=6 $ matches xmc1
+xmc4 cmfb_out vcm ctail2 vss sg13_lv_nmos w=24u l=2u ng=6 $ matches xmc1
+xmct1 ctail1 ib vss vss sg13_lv_nmos w=24u l=1u ng=6 $ 3 units
+xmct2 ctail2 ib vss vss sg13_lv_nmos w=24u l=1u ng=6 $ 3 units
+xmls sense sense vdd vdd sg13_lv_pmos w=18u l=0.3u ng=6 $ matches xmlr, so both halves of each pair see the same drain voltage
+xmlr cmfb_out cmfb_out vdd vdd sg13_lv_pmos w=18u l=0.3u ng=6 $ 3 units, small so the CMFB pole stays high
+
+* COMPENSATION
+xcgp outp vss cap_cmim w=12u l=12u $ 0.22 pF, common-mode and differential load
+xcgn outn vss cap_cmim w=12u l=12u $ 0.22 pF, common-mode and differential load
+xcd outp outn cap_cmim w=16u l=16u $ 0.38 pF, differential only, sets the phase margin
+.ends integrator_ota
+
+.subckt integrator_tgate a b on on_n vdd vss
+xmn a on b vss sg13_lv_nmos w=16u l=0.3u ng=4 $ 0.3 um lowers the threshold near vcm
+xmp a on_n b vdd sg13_lv_pmos w=40u l=0.13u ng=8 $ carries the switch at 1.08 V and -40 C
+.ends integrator_tgate
+
+.subckt integrator_network inp inn outp outn sump sumn win_a win_b dump vdd vss
+
+* COMPLEMENTS
+xina win_a_n win_a vdd vss sg13g2_inv_2 $ drives two switch PMOS gates
+xinb win_b_n win_b vdd vss sg13g2_inv_2 $ drives two switch PMOS gates
+xind dump_n dump vdd vss sg13g2_inv_2 $ drives two switch PMOS gates
+
+* INPUT RESISTORS
+xrp inp rp vss rsil w=0.5u l=370u $ 5 kohm
+xrn inn rn vss rsil w=0.5u l=370u $ 5 kohm
+
+* WINDOW SWITCHES
+* Window A crosses the resistors, so the squarer's offset cancels between the two windows.
+xsbp rp sump win_b win_b_n vdd vss integrator_tgate
+xsbn rn sumn win_b win_b_n vdd vss integrator_tgate
+xsap rp sumn win_a win_a_n vdd vss integrator_tgate
+xsan rn sump win_a win_a_n vdd vss integrator_tgate
+
+* FEEDBACK AND DUMP
+xcfp sump outn cap_cmim w=12.9u l=12.9u $ 0.25 pF, sized by the weak signal charge
+xcfn sumn outp cap_cmim w=12.9u l=12.9u $ 0.25 pF, sized by the weak signal charge
+xsdp sump outn dump dump_n vdd vss integrator_tgate
+xsdn sumn outp dump dump_n vdd vss integrator_tgate
+
+* WIRE LOADS
+xw1 sump vss cparasitic c=10f
+xw2 sumn vss cparasitic c=10f
+xw3 outp vss cparasitic c=10f
+xw4 outn vss cparasitic c=10f
+.ends integrator_network
