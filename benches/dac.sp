@@ -1,4 +1,5 @@
 dac: threshold DAC steps at the comparator input, codes 0 to 31 with the input at rest
+.include spice/core.spice
 .include benches/stim/dac_codes.inc
 
 * SUPPLY, BIAS AND CONTROL
@@ -11,11 +12,11 @@ rrst rst_drive rst_n 1k
 vround round_drive 0 0
 
 * BLOCKS
-* the integrator inputs rest at VCM through the squarer's load resistance, so only the DAC moves the output
+* the squarer input is terminated, so only the DAC moves the output; the squarer also sets vcm
 xbias ibias ib_lna ib_sq ib_int ib_dac vcm vdd 0 bias
-rrestp vcm inp 1k
-rrestn vcm inn 1k
-xint inp inn outp outn sump sumn win_a win_b dump vcm ib_int vdd 0 integrator
+rtermp inp 0 200
+rtermn inn 0 200
+xcore inp inn outp outn sump sumn win_a win_b dump vcm ib_sq ib_int vdd 0 core
 xdac sump sumn d4 d3 d2 d1 d0 dac_round win_b ib_dac vdd 0 dac
 xcmp outp outn strobe rx_data done dump vdd 0 comparator
 xphase clk rst_n win_a win_b strobe bitclk rst_sync vdd 0 phase

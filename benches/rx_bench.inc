@@ -25,7 +25,8 @@ xrx pad clk ibias rst_n code4 code3 code2 code1 code0 round rx_data bitclk rst_s
 
 * TRIM LOGIC AND TESTER
 abridge_in [bitclk rst_sync rx_data] [dig_bitclk dig_rst dig_rx] bridge_in
-.model bridge_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
+* one threshold, so the digital side never sees an unknown, which Verilog would take as a second rising edge
+.model bridge_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 alogic [dig_bitclk dig_rst dig_rx] [dig_c4 dig_c3 dig_c2 dig_c1 dig_c0 dig_round dig_done dig_range dig_en
 + dig_t4 dig_t3 dig_t2 dig_t1 dig_t0 dig_h4 dig_h3 dig_h2 dig_h1 dig_h0] logic
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/rx_logic.vvp"] delay=50p
@@ -38,7 +39,7 @@ abridge_out [dig_c4 dig_c3 dig_c2 dig_c1 dig_c0 dig_round dig_done dig_range dig
 .control
 set wr_vecnames
 set wr_singlescale
-save bitclk rx_data xrx.strobe rst_sync xrx.outp xrx.outn trim_done trim_range trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 thr_code4 thr_code3 thr_code2 thr_code1 thr_code0 code4 code3 code2 code1 code0 round vdd#branch
+save vdd bitclk rx_data xrx.strobe rst_sync xrx.outp xrx.outn trim_done trim_range trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 thr_code4 thr_code3 thr_code2 thr_code1 thr_code0 code4 code3 code2 code1 code0 round vdd#branch
 tran 0.2n 1977n 0 1n
 meas tran idd_avg avg i(vdd) from=677n to=1877n
 meas tran vdd_level avg v(vdd) from=677n to=1877n

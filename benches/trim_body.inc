@@ -30,7 +30,8 @@ btest sumn sump i='3.333n*(64*v(test6)+32*v(test5)+16*v(test4)+8*v(test3)+4*v(te
 
 * TRIM LOGIC AND TESTER
 abridge_in [bitclk rst_sync rx_data] [dig_bitclk dig_rst dig_rx] bridge_in
-.model bridge_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
+* one threshold, so the digital side never sees an unknown, which Verilog would take as a second rising edge
+.model bridge_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 alogic [dig_bitclk dig_rst dig_rx] [dig_c4 dig_c3 dig_c2 dig_c1 dig_c0 dig_round dig_done dig_range
 + dig_t4 dig_t3 dig_t2 dig_t1 dig_t0 dig_x6 dig_x5 dig_x4 dig_x3 dig_x2 dig_x1 dig_x0] logic
 abridge_out [dig_c4 dig_c3 dig_c2 dig_c1 dig_c0 dig_round dig_done dig_range

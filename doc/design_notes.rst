@@ -95,3 +95,12 @@ Benches
   no ``.tran`` line.
 - **Solver tolerance.** The dac bench at tt gave the same 32 levels within 0.05 mV with reltol 1e-3 and 1e-4,
   in half the time. The configuration keeps ngspice's default reltol with method=gear.
+- **VCM without the squarer.** The vcm replica in the bias block is gated by the voltage of ib_sq, which the
+  squarer's own replica sets. A bench that leaves ib_sq to a voltage source or open gets a wrong vcm (0.77 V in
+  ota_loop, 0.12 V in the first dac bench, where the DAC then lost all its steps). Every bench with the bias
+  block now loads ib_sq with the squarer.
+- **Two rising edges a bit.** The first trim bench run stepped the search code 16, 4, 7 and ended at 7, two
+  trial bits a bit period. The bridges into the trim logic had a band between their low and high thresholds in
+  which they report an unknown, and Verilog takes both 0 to x and x to 1 as rising edges, so every BITCLK edge
+  clocked the logic twice. A toggle flop behind such a bridge, with a 1 ns clock edge, showed the same. The
+  bridges now have a single threshold at VDD/2.

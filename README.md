@@ -1,0 +1,73 @@
+# buglerx
+
+buglerx is a hard-macro IR-UWB energy-detection receiver in IHP SG13G2 at 1.2 V. It decodes on-off keyed
+Gaussian-windowed 4.5 GHz pulses at 20 Mb/s, for a microcontroller with an on-chip short-range radio. A
+noise-cancelling balun LNA drives a Gilbert-cell squarer, an integrate-and-dump integrator collects the pulse
+energy in a short window, and a StrongARM comparator decides each bit against a threshold that a 5-bit
+current DAC sets as a charge. A small SystemVerilog block searches the threshold code that nulls the receiver
+and adds a fixed step of three codes. Every bit has two equal windows cut from CLK: window A integrates with
+the summing nodes crossed and window B straight, so the squarer's offset and its drift cancel, and the DAC acts
+in window B only.
+
+```
+ antenna model (bench)   |<------------------------- buglerx macro -------------------------->|
+ EMF -- 75R -- L -- C ---+-- RF_IN --[lna]==[squarer]==[integrator]==[comparator]-- RX_DATA
+                          pad + ESD      balun     Gilbert    crossing, OTA, CMFB  StrongARM, SR latch
+                                                       ^          ^ WIN_A, WIN_B    ^ STROBE    | DUMP
+                                         [dac] =======+ (window B)                 |
+                                         5 bits + rounding unit      [phase] <-- CLK 40 MHz, RST_N
+                                                ^                      | BITCLK, WIN_A, WIN_B, STROBE
+ IBIAS --[bias]-- every block, VCM       [trim_sar] <-- TRIM_EN, THR_CODE, RX_DATA, BITCLK
+                                             --> TRIM_CODE, TRIM_DONE, TRIM_RANGE
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+```
+python3 -m pip install numpy pytest
+make test
+```
+
+`make test` runs the unit tests of the measurement code and then `signoff run` on every configuration in
+signoff/. `make sim` runs the whole receiver at tt and prints the decoded bits, the errors and the supply
+power. `make bench BENCH=core_law CORNER=slow_hot` runs one bench at one corner.
+
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45, Icarus Verilog
+and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which
+CI prints.
+
+## Pins
+
+| Pin | Direction | Use |
+|---|---|---|
+| RF_IN | in | antenna through the chip's pad and ESD diodes |
+| CLK | in | 40 MHz, low for 6 ns; every low phase is a window |
+| IBIAS | in | 20 uA reference current |
+| RST_N | in | logic and phase reset, active low, retimed to CLK inside the macro |
+| TRIM_EN | in | runs the threshold search while high |
+| THR_CODE[4:0] | in | threshold code from the microcontroller's trim register |
+| RX_DATA | out | decoded bit, valid from 2 ns after STROBE until the next strobe |
+| BITCLK | out | rises at the start of window A; sample RX_DATA on its rising edge |
+| TRIM_CODE[4:0] | out | null code plus three codes, saturating at 31 |
+| TRIM_DONE, TRIM_RANGE | out | search finished; null at 0 or 31, or null plus step beyond 31 |
+| VDD, VSS | supply | 1.2 V |
+
+RST_N is released through two flops on the CLK rising edge. Window A opens on the first CLK falling edge after
+the second CLK rising edge that follows the release, and window B 25 ns later. The user places pulses in
+window B and reads RX_DATA on BITCLK.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit a block: lna, squarer, integrator, comparator, dac, phase, bias; core and rx above them |
+| rtl/ | trim_sar.sv, the trim search |
+| benches/ | ngspice decks, the trim command bench, their measurement code and the pulse sources |
+| signoff/ | buglerx.toml, the locked limits and the pending list |
+| tests/ | unit tests of the measurement code |
+| doc/ | design review, design notes |
