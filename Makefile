@@ -25,8 +25,9 @@ stimulus:
 # WHOLE RECEIVER AT ONE CORNER
 sim: logic
 	signoff sim $(CONFIG) rx_weak --corner $(CORNER) --samples 0
-	@grep -E '^(expected|decoded|errors|power_mw|trim_code|one_margin|zero_margin)' \
-	  build/signoff/buglerx.sim.rx_weak/spec/rx_weak/$(CORNER)/run.log
+	@grep -hE '^(expected|decoded|errors|power_mw|trim_code|one_margin|zero_margin)' \
+	  build/signoff/buglerx.sim.rx_weak/spec/rx_weak/$(CORNER)/run.log \
+	  build/signoff/buglerx.sim.rx_weak/spec/rx_weak/$(CORNER)/post.log
 
 bench: logic
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -51,7 +52,7 @@ SKEW_RUN := build/signoff/buglerx.sim.trim/spec/trim/tt
 skew: logic
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 	rm -rf build/skew && mkdir -p build/skew
-	cp $(SKEW_RUN)/header.spice build/skew/
+	cp $(SKEW_RUN)/header.spice build/signoff/buglerx.sim.trim/spice/.spiceinit build/skew/
 	sed -e '/^\.subckt squarer /a vskew quad_skew gqp 5m' \
 	    -e '/^xmq1 /s/ gqp / quad_skew /' $(SKEW_RUN)/cells.spice > build/skew/cells.spice
 	@grep -q '^vskew' build/skew/cells.spice && grep -q '^xmq1 .* quad_skew ' build/skew/cells.spice

@@ -20,7 +20,7 @@ rdriven inn_drive inn 300
 * BLOCKS
 xbias ibias ib_lna ib_sq ib_int ib_dac vcm vdd 0 bias
 xcore inp inn outp outn sump sumn win_a win_b dump vcm ib_sq ib_int vdd 0 core
-xcmp outp outn strobe rx_data done dump vdd 0 comparator
+xcmp outp outn strobe clk rx_data done dump vdd 0 comparator
 xphase clk rst_n win_a win_b strobe bitclk rst_sync vdd 0 phase
 
 

@@ -18,7 +18,7 @@ rtermp inp 0 200
 rtermn inn 0 200
 xcore inp inn outp outn sump sumn win_a win_b dump vcm ib_sq ib_int vdd 0 core
 xdac sump sumn d4 d3 d2 d1 d0 dac_round win_b ib_dac vdd 0 dac
-xcmp outp outn strobe rx_data done dump vdd 0 comparator
+xcmp outp outn strobe clk rx_data done dump vdd 0 comparator
 xphase clk rst_n win_a win_b strobe bitclk rst_sync vdd 0 phase
 xd4 d4 code4_drive vdd 0 sg13g2_buf_1
 xd3 d3 code3_drive vdd 0 sg13g2_buf_1

@@ -1,14 +1,11 @@
 """DAC steps of the dac bench: comparator input at each code, and the largest step between codes."""
 
-import math
-import os
-import sys
 
 import numpy as np
 
 from benches import patterns
 from benches.bits import strobe_samples
-from benches.waves import BenchError, read_table, run_folder
+from benches.waves import BenchError, run, supply_voltage, read_table, run_folder
 
 
 def steps(levels):
@@ -20,9 +17,7 @@ def steps(levels):
 
 
 def main():
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not math.isfinite(vdd):
-        raise BenchError("SIGNOFF_VDD is not set")
+    vdd = supply_voltage()
     table = read_table(run_folder() / "dac.txt")
     samples, _ = strobe_samples(table, vdd, patterns.DAC_BITS)
     levels = samples[patterns.DAC_FIRST_BIT:patterns.DAC_FIRST_BIT + 32]
@@ -36,8 +31,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except BenchError as error:
-        print(f"dac_steps: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "dac_steps")

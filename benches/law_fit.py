@@ -1,14 +1,12 @@
 """Square-law fit of core_law: baseline removal, best fit of K A^2 and the largest deviation in dB."""
 
 import math
-import os
-import sys
 
 import numpy as np
 
 from benches import patterns
 from benches.bits import strobe_samples
-from benches.waves import BenchError, read_table, run_folder
+from benches.waves import BenchError, run, supply_voltage, read_table, run_folder
 
 
 def burst_signals(outputs, schedule):
@@ -37,9 +35,7 @@ def square_law_deviation(amplitudes, signals):
 
 
 def main():
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not math.isfinite(vdd):
-        raise BenchError("SIGNOFF_VDD is not set")
+    vdd = supply_voltage()
     table = read_table(run_folder() / "core.txt")
     outputs, _ = strobe_samples(table, vdd, patterns.law_bits())
     schedule = patterns.law_schedule()
@@ -56,8 +52,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except BenchError as error:
-        print(f"law_fit: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "law_fit")

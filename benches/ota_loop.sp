@@ -17,7 +17,7 @@ rsqin sqin 0 200
 vdac ib_dac 0 0.6
 esrc src 0 vcm 0 1
 xint src src outp outn sump sumn win_a win_b dump vcm ib_int vdd_int 0 integrator
-xcmp outp outn strobe rx_data done dump_cmp vdd 0 comparator
+xcmp outp outn strobe strobe rx_data done dump_cmp vdd 0 comparator
 
 * COPY WITH THE LOOPS BROKEN
 * Same two halves as the integrator cell, with a probe at each OTA output and one in the CMFB net.
@@ -30,7 +30,7 @@ vdac_brk ib_dac_brk 0 0.6
 esrc_brk src_brk 0 vcm_brk 0 1
 xota bsump bsumn otap otan cmfb_out cmfb_in vcm_brk ib_int_brk vdd_brk 0 integrator_ota
 xnet src_brk src_brk boutp boutn bsump bsumn win_a win_b dump vdd_brk 0 integrator_network
-xcmp_brk boutp boutn strobe rx_data_brk done_brk dump_cmp_brk vdd 0 comparator
+xcmp_brk boutp boutn strobe strobe rx_data_brk done_brk dump_cmp_brk vdd 0 comparator
 vinjp boutp otap dc 0 ac 0
 vinjn boutn otan dc 0 ac 0 180
 iinjp 0 otap dc 0 ac 0

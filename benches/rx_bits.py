@@ -1,13 +1,12 @@
 """Bit check of the rx benches: decoded bits against the pattern, comparator margins and the trim result."""
 
-import os
 import sys
 
 import numpy as np
 
 from benches import patterns
 from benches.bits import strobe_samples
-from benches.waves import BenchError, column, read_table, rising_edges, run_folder, value_at
+from benches.waves import BenchError, run, supply_voltage, column, read_table, rising_edges, run_folder, value_at
 
 CODE_BITS = 5
 
@@ -56,9 +55,7 @@ def main(argv):
     pattern = patterns.WEAK if argv[1] == "weak" else patterns.MIXED
     folder = run_folder()
     table = read_table(folder / "rx.txt")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not np.isfinite(vdd):
-        raise BenchError("SIGNOFF_VDD is not set")
+    vdd = supply_voltage()
     result = check(table, pattern, vdd)
     print(f"expected: {result['expected']}")
     print(f"decoded:  {result['decoded']}")
@@ -70,8 +67,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv))
-    except BenchError as error:
-        print(f"rx_bits: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(lambda: main(sys.argv), "rx_bits")

@@ -1,15 +1,12 @@
 """Trim bench: runs the product's search in ngspice, then measures the threshold at the null and at the span's ends."""
 
-import math
 import os
 import pathlib
 import subprocess
-import sys
 
-import numpy as np
 
 from benches.bits import strobe_samples
-from benches.waves import BenchError, column, read_table, value_at
+from benches.waves import BenchError, run, supply_voltage, column, read_table, value_at
 
 STEP = 3
 TEST_ZERO = 64
@@ -137,8 +134,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except BenchError as error:
-        print(f"trim: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "trim")

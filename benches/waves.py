@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import sys
 
 import numpy as np
 
@@ -15,6 +16,23 @@ def run_folder():
     if not folder:
         raise BenchError("SIGNOFF_DIR is not set")
     return pathlib.Path(folder)
+
+
+def supply_voltage():
+    """The corner's supply, which signoff gives its benches as SIGNOFF_VDD."""
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_VDD is not set to a number") from None
+
+
+def run(main, name):
+    """Runs a bench script's main, turning a BenchError into a message and exit status 1."""
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def read_table(path):

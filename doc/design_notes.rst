@@ -86,6 +86,14 @@ Comparator
   inverters now isolate the latch, which is a NOR latch behind them, and the same check resolves 0.05 mV in
   both directions.
 
+- **Decision memory through the integrator.** After the feedback caps went to 0.25 pF, core_law (tt) read
+  each burst up to 1.5 mV below its empty neighbours, and the dac bench read code 16, the first code with the
+  other decision, 1.4 mV below the line through its neighbours. The comparator's precharge pulls the drain of
+  the input device that lost back to VDD at the moment window A opens, and its gate-drain capacitance puts a
+  decision-dependent charge on the integrator outputs just as the dump switches open. A decision now sets a
+  DUMP flop that CLK clears, and the comparator resets itself half a nanosecond after DUMP rises, so the kick
+  lands while the integrator is still dumped. core_law at tt then gave 0.04 dB with no baseline.
+
 Benches
 -------
 
@@ -104,3 +112,58 @@ Benches
   which they report an unknown, and Verilog takes both 0 to x and x to 1 as rising edges, so every BITCLK edge
   clocked the logic twice. A toggle flop behind such a bridge, with a 1 ns clock edge, showed the same. The
   bridges now have a single threshold at VDD/2.
+
+Open items seen in the first-cut runs
+-------------------------------------
+
+- **DAC bit weights in the receiver.** Alone, with the summing nodes held by sources, the split DAC gives the
+  charge of each code within 0.04 fC. In the dac bench (tt, schematic core) the LSB reads 0.46 mV against
+  about 0.94 mV, bit 1 reads 1.44 mV, and the midscale carry steps by 2.29 mV and then back by 1.24 mV. The
+  summing nodes ramp in common mode by about 1 mV/ns from the DAC's own common-mode current, and each source
+  node follows, so its capacitance takes charge from its half. NMOS sinks that returned the DAC's common-mode
+  current made the LSB smaller still (0.3 mV), so they were taken out again. The dac bench at all corners then
+  gave a largest step of 3.29 mV at fast_hot, over the specification's 2.5 mV. The anomaly was at code 16,
+  the first code with the other decision, and came from the comparator (below).
+
+CPU time
+--------
+
+Each figure is the user time of one ``signoff sim`` at tt on this machine, with two or three other simulations
+running beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU time
+     - Runs in a whole sign-off
+   * - rx_weak
+     - 12.8 min
+     - 1 (tt)
+   * - rx_mixed
+     - about 13 min
+     - 5
+   * - trim (one sample)
+     - 6.6 min
+     - 30 (tt, mismatch)
+   * - dac
+     - 3.2 min
+     - 5
+   * - core_law
+     - 2.7 min
+     - 5
+   * - squarer
+     - 1.5 min
+     - 5
+   * - ota_loop
+     - 0.4 min
+     - 5
+   * - phase
+     - 0.4 min
+     - 5
+   * - lna
+     - under 0.1 min
+     - 5
+
+The sum is about 350 CPU minutes, so a whole run needs at least 45 minutes on 8 cores, against the 30 we aim
+at. The trim bench's 30 samples are 200 of those minutes.

@@ -4,7 +4,7 @@ xbias ibias ib_lna ib_sq ib_int ib_dac vcm vdd vss bias
 xlna rf_in lnap lnan ib_lna vdd vss lna
 xcore lnap lnan outp outn sump sumn win_a win_b dump vcm ib_sq ib_int vdd vss core
 xdac sump sumn d4 d3 d2 d1 d0 dac_round win_b ib_dac vdd vss dac
-xcmp outp outn strobe rx_data done dump vdd vss comparator
+xcmp outp outn strobe clk rx_data done dump vdd vss comparator
 xphase clk rst_n win_a win_b strobe bitclk rst_sync vdd vss phase
 
 * CODE DRIVERS

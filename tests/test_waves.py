@@ -37,3 +37,15 @@ def test_short_rows_fail(tmp_path):
     (tmp_path / "t.txt").write_text("time a b\n0 1\n1 2\n")
     with pytest.raises(BenchError):
         read_table(tmp_path / "t.txt")
+
+
+def test_supply_voltage_needs_a_number(monkeypatch):
+    from benches.waves import supply_voltage
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    assert supply_voltage() == pytest.approx(1.08)
+    monkeypatch.setenv("SIGNOFF_VDD", "high")
+    with pytest.raises(BenchError):
+        supply_voltage()
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(BenchError):
+        supply_voltage()
