@@ -125,6 +125,12 @@ Open items seen in the first-cut runs
   gave a largest step of 3.29 mV at fast_hot, over the specification's 2.5 mV. The anomaly was at code 16,
   the first code with the other decision, and came from the comparator (below).
 
+- **Operating point at slow_cold with the DAC.** The dac and rx_mixed benches stop at slow_cold because
+  ngspice finds no operating point (gmin and source stepping both fail); without the DAC the same circuit
+  converges. Outside window B the DAC sends about 0.6 uA of common mode into the summing nodes, which have no
+  DC path unless the dump switches are closed, and the DUMP flop's state is not defined at the operating
+  point. Starting CLK low did not help. This stays open with the two rows in signoff/pending.
+
 CPU time
 --------
 
