@@ -171,5 +171,5 @@ running beside it.
      - under 0.1 min
      - 5
 
-The sum is about 350 CPU minutes, so a whole run needs at least 45 minutes on 8 cores, against the 30 we aim
-at. The trim bench's 30 samples are 200 of those minutes.
+The sum is about 350 CPU minutes, and the trim bench's 30 samples are 200 of them. One whole ``.ci/run`` on a
+clean clone took 52 minutes on 8 cores, 50 of them in the spec check, against the 30 minutes we aim at.

@@ -23,22 +23,23 @@ in window B only.
 
 ## Results
 
-All figures are from schematic simulation (no block is drawn yet) with `signoff sim` on 2026-12-21; "worst"
-names the corner that gave the worst figure when all five corners were run. The pending list, signoff/pending,
+All figures are from schematic simulation (no block is drawn yet): the tt column from `signoff sim` runs, the
+worst-corner column from one whole `signoff run` on a clean clone, both on 2026-12-21. That run ended SIGNOFF
+OPEN after 50 minutes on 8 cores. The pending list, signoff/pending,
 holds every row that is not met yet.
 
 | Row | Limit | tt | Worst corner | Run |
 |---|---|---|---|---|
 | decode_20mv | 0 errors | 0 errors, one margin 3.5 mV, zero margin 2.4 mV, trim code 18 | tt only | rx_weak, tt |
-| decode_mixed | 0 errors | 0 errors (before the comparator reset change) | not yet run at all corners | rx_mixed, tt |
+| decode_mixed | 0 errors | 0 errors | 0 errors at slow_hot, fast_cold, fast_hot; no operating point at slow_cold (pending) | rx_mixed, all corners |
 | supply_power | at most 18 mW | 8.57 mW | tt only | rx_weak, tt |
-| square_law | at most 1.5 dB | 0.04 dB | 0.07 dB (slow_cold) | core_law, tt and slow_cold |
+| square_law | at most 1.5 dB | 0.04 dB | 0.10 dB (fast_hot) | core_law, all corners |
 | lna_s11 | at most -8 dB | -8.91 dB | -8.22 dB (slow_hot) | lna, all corners |
 | lna_nf | at most 5 dB | 4.32 dB | 4.79 dB (fast_hot) | lna, all corners |
 | pm_ota | at least 60 deg | 71.9 deg | 64.5 deg (slow_cold) | ota_loop, all corners |
 | pm_cmfb | at least 60 deg | 73.8 deg | 66.5 deg (fast_cold) | ota_loop, all corners |
-| dac_step | at most 2.5 mV | 2.42 mV | open (pending) | dac, tt |
-| threshold_error | at most 1.5 mV, 30 samples | 0.95 mV without mismatch | open (pending) | trim, tt, no mismatch |
+| dac_step | at most 2.5 mV | 2.42 mV | 3.40 mV (fast_hot), open | dac, all corners |
+| threshold_error | at most 1.5 mV, 30 samples | 0.95 mV without mismatch | 4.53 mV, 5 of 23 samples over, 7 without an operating point; open | trim, tt, 30 samples |
 
 The weak 20 mV one integrates to about 4.2 mV at the comparator, far below the 30 mV of the first level plan,
 so the threshold step of three codes is set by a DAC LSB of about 0.9 mV. doc/design_notes.rst has the reasons
