@@ -83,7 +83,7 @@ def figures(found):
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"{', '.join(missing)} not set")
@@ -116,7 +116,7 @@ def simulate(env):
 
 def main():
     env = environment()
-    vdd = float(env["SIGNOFF_VDD"])
+    vdd = supply_voltage()
     table = simulate(env)
     records = bit_records(table, vdd, BITS)
     trim_code = word(table, [f"trim_code{bit}" for bit in range(4, -1, -1)], column(table, "time")[-1], vdd)

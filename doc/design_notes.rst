@@ -129,7 +129,8 @@ Open items seen in the first-cut runs
   ngspice finds no operating point (gmin and source stepping both fail); without the DAC the same circuit
   converges. Outside window B the DAC sends about 0.6 uA of common mode into the summing nodes, which have no
   DC path unless the dump switches are closed, and the DUMP flop's state is not defined at the operating
-  point. Starting CLK low did not help. This stays open with the two rows in signoff/pending.
+  point. Starting CLK low did not help. The same failure stops 7 of the 30 mismatch samples of the trim bench
+  at tt. This stays open with the three rows in signoff/pending.
 
 CPU time
 --------

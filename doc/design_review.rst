@@ -35,16 +35,18 @@ First review
      - VCM is a replica of the squarer's load and branch current, made in the bias block, and the squarer's
        current is set by a resistor so its load drop is a ratio of resistors. The summing-node switches are open
        outside the windows.
-     - squarer bench prints the output common mode against VCM at every corner; ota_loop runs at both operating
-       points
-     - yes
+     - squarer bench prints the output common mode against VCM; ota_loop prints the OTA's output common mode
+       against VCM at both operating points; core_law prints the squarer's common mode and the R_in current
+     - yes, but the squarer bench has no row and runs only by hand, and ota_loop gave 83 mV of output
+       common-mode error at slow_hot and 48 mV at slow_cold, over the 50 mV target (listed)
    * - R3
      - Squarer headroom was budgeted at slow_cold only; at slow_hot rsil is 1.49 times higher and the quad
        enters triode on the 50 and 80 mV bursts.
      - high
      - Every rsil-loaded stack is budgeted at slow_cold and slow_hot, and the output common mode is held (R2).
-     - core_law at every corner; the squarer bench prints the least quad Vds minus Vdsat
-     - yes
+     - core_law at every corner; the squarer bench prints the least quad Vds minus Vdsat (59 to 164 mV over the
+       corners and two crossings, squarer bench run by hand)
+     - yes; the squarer bench has no row
    * - R4
      - The code register and the window moved on the same CLK edge, so a trial code reached the DAC late in its
        own window and a null near the MSB boundary ended 1.8 to 2.3 mV off.
