@@ -19,9 +19,10 @@ rdriven inn_drive inn 300
 
 * BLOCKS
 xbias ibias ib_lna ib_sq ib_int ib_dac vcm vdd 0 bias
-xcore inp inn outp outn sump sumn win_a win_b dump vcm ib_sq ib_int vdd 0 core
-xcmp outp outn strobe clk rx_data done dump vdd 0 comparator
-xphase clk rst_n win_a win_b strobe bitclk rst_sync vdd 0 phase
+* squarer trim at mid-code: a corner run has no mismatch, so the null is the middle code
+xcore inp inn outp outn sump sumn win_a win_b dump chop vdd 0 0 0 0 0 0 vcm ib_sq ib_int vdd 0 core
+xcmp outp outn strobe rst_sync rx_data done dump vdd 0 comparator
+xphase clk rst_n 0 dump win_a win_b chop strobe bitclk rst_sync vdd 0 phase
 
 
 .control

@@ -16,10 +16,11 @@ vround round_drive 0 0
 xbias ibias ib_lna ib_sq ib_int ib_dac vcm vdd 0 bias
 rtermp inp 0 200
 rtermn inn 0 200
-xcore inp inn outp outn sump sumn win_a win_b dump vcm ib_sq ib_int vdd 0 core
+* squarer trim at mid-code: a corner run has no mismatch, so the null is the middle code
+xcore inp inn outp outn sump sumn win_a win_b dump chop vdd 0 0 0 0 0 0 vcm ib_sq ib_int vdd 0 core
 xdac sump sumn d4 d3 d2 d1 d0 dac_round win_b ib_dac vdd 0 dac
-xcmp outp outn strobe clk rx_data done dump vdd 0 comparator
-xphase clk rst_n win_a win_b strobe bitclk rst_sync vdd 0 phase
+xcmp outp outn strobe rst_sync rx_data done dump vdd 0 comparator
+xphase clk rst_n 0 dump win_a win_b chop strobe bitclk rst_sync vdd 0 phase
 xd4 d4 code4_drive vdd 0 sg13g2_buf_1
 xd3 d3 code3_drive vdd 0 sg13g2_buf_1
 xd2 d2 code2_drive vdd 0 sg13g2_buf_1

@@ -9,11 +9,15 @@ from benches.bits import strobe_samples
 from benches.waves import BenchError, run, supply_voltage, column, read_table, rising_edges, run_folder, value_at
 
 CODE_BITS = 5
+NULL_BITS = 6
+
+# nominal feedback capacitance, to turn the integrated weak one into a charge
+FEEDBACK_F = 0.3e-12
 
 
-def logic_word(table, prefix, when, threshold):
+def logic_word(table, prefix, when, threshold, bits=CODE_BITS):
     word = 0
-    for bit in range(CODE_BITS - 1, -1, -1):
+    for bit in range(bits - 1, -1, -1):
         level = value_at(column(table, "time"), column(table, f"{prefix}{bit}"), when)
         word = 2 * word + (level > threshold)
     return word
@@ -38,6 +42,12 @@ def check(table, pattern, vdd):
         "one_margin_mv": 1e3 * float(inputs[ones].min()) if ones.any() else float("nan"),
         "zero_margin_mv": 1e3 * float(-inputs[~ones].max()) if (~ones).any() else float("nan"),
     }
+    result["least_margin_mv"] = min(result["one_margin_mv"], result["zero_margin_mv"])
+    weak = np.array([symbol == "W" for symbol in pattern])
+    if weak.any() and (~ones).any():
+        signal = float(inputs[weak].mean() - inputs[~ones].mean())
+        result["weak_signal_mv"] = 1e3 * signal
+        result["weak_charge_fc"] = 1e15 * signal * FEEDBACK_F
 
     done = rising_edges(time, column(table, "trim_done"), half)
     if done.size == 0:
@@ -46,7 +56,16 @@ def check(table, pattern, vdd):
     result["trim_range"] = int(value_at(time, column(table, "trim_range"), done[0] + 1e-9) > half)
     result["trim_done_bit"] = int(np.searchsorted(starts, done[0]) - 1)
     result["thr_code"] = logic_word(table, "thr_code", starts[first], half)
+    result["squarer_code"] = logic_word(table, "null", starts[first], half, NULL_BITS)
     return result
+
+
+def check_log(path):
+    """A co-simulation that loaded no ports only warns in ngspice, so the bench fails on that warning."""
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    if "mismatched XSPICE/co-simulator" in path.read_text(errors="replace"):
+        raise BenchError(f"the co-simulation loaded no logic ports, see {path}")
 
 
 def main(argv):
@@ -54,14 +73,15 @@ def main(argv):
         raise BenchError("usage: python3 -m benches.rx_bits weak|mixed")
     pattern = patterns.WEAK if argv[1] == "weak" else patterns.MIXED
     folder = run_folder()
+    check_log(folder / "run.log")
     table = read_table(folder / "rx.txt")
     vdd = supply_voltage()
     result = check(table, pattern, vdd)
     print(f"expected: {result['expected']}")
     print(f"decoded:  {result['decoded']}")
-    for name in ("errors", "trim_code", "trim_range", "trim_done_bit", "thr_code"):
+    for name in ("errors", "trim_code", "trim_range", "trim_done_bit", "thr_code", "squarer_code"):
         print(f"{name} = {result[name]}")
-    for name in ("one_margin_mv", "zero_margin_mv"):
+    for name in ("one_margin_mv", "zero_margin_mv", "least_margin_mv", "weak_signal_mv", "weak_charge_fc"):
         print(f"{name} = {result[name]:.3f}")
     return 0
 

@@ -4,14 +4,23 @@ import os
 import pathlib
 import subprocess
 
-
-from benches.bits import strobe_samples
-from benches.waves import BenchError, run, supply_voltage, column, read_table, value_at
+from benches.bits import bit_starts, strobe_samples
+from benches.waves import BenchError, run, supply_voltage, column, read_table, rising_edges, value_at
 
 STEP = 3
 TEST_ZERO = 64
-BITS = 35
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# BIT SCHEDULE
+# counted from the bit in which TRIM_DONE rises; see the tester in benches/trim_bench.sv
+TRIMMED = 1
+FLIPS = range(3, 10)
+NULL = 10
+MID, LOW, HIGH = 11, 12, 13
+AFTER_DONE = 14
+
+# the integrator output is read this long after the bit starts, once window A has closed
+AFTER_WINDOW_A_NS = 24.0
 
 
 def word(table, names, when, vdd):
@@ -22,8 +31,10 @@ def word(table, names, when, vdd):
 
 
 def bit_records(table, vdd, bits):
-    """Per bit: comparator input at the strobe, decision, DAC code, rounding unit and test code."""
+    """Per bit: comparator input at the strobe and after window A, decision, DAC code, rounding unit and test code."""
     samples, starts = strobe_samples(table, vdd, bits)
+    time = column(table, "time")
+    difference = column(table, "cmp_p") - column(table, "cmp_n")
     code_names = [f"code{bit}" for bit in range(4, -1, -1)]
     test_names = [f"test{bit}" for bit in range(6, -1, -1)]
     records = []
@@ -31,12 +42,13 @@ def bit_records(table, vdd, bits):
         window_b = starts[bit] + 0.5 * (starts[bit + 1] - starts[bit])
         records.append({
             "v": samples[bit],
-            "decision": int(value_at(column(table, "time"), column(table, "rx_data"), starts[bit + 1]) > 0.5 * vdd),
+            "after_a": value_at(time, difference, starts[bit] + 1e-9 * AFTER_WINDOW_A_NS),
+            "decision": int(value_at(time, column(table, "rx_data"), starts[bit + 1]) > 0.5 * vdd),
             "code": word(table, code_names, window_b, vdd),
             "round": word(table, ["round"], window_b, vdd),
             "test": word(table, test_names, window_b, vdd),
         })
-    return records
+    return records, starts
 
 
 def trip_point(pairs):
@@ -49,24 +61,28 @@ def trip_point(pairs):
     return 0.5 * (highest_zero + lowest_one), max(0.0, highest_zero - lowest_one)
 
 
-def thresholds(records, trim_code):
+def expect_code(record, code, what):
+    if record["code"] != code or record["round"] != 0:
+        raise BenchError(f"the {what} bit has DAC code {record['code']} and rounding {record['round']}, "
+                         f"not code {code} without rounding")
+
+
+def thresholds(records, done_bit, trim_code):
     """Threshold at the comparator input, in volts, of the null, mid, end and trimmed codes."""
-    flips = [r for r in records if r["test"] != TEST_ZERO and r["round"] == 0]
-    if not flips:
-        raise BenchError("no test-current bits")
-    null_code = flips[0]["code"]
-    if any(r["code"] != null_code for r in flips):
-        raise BenchError("the DAC code moved during the test-current search")
+    if done_bit + AFTER_DONE > len(records):
+        raise BenchError(f"the run ends {done_bit + AFTER_DONE - len(records)} bits before the tester's sequence")
+    null_code = max(trim_code - STEP, 0)
+    at = {name: records[done_bit + offset] for name, offset in
+          (("trimmed", TRIMMED), ("null", NULL), ("mid", MID), ("low", LOW), ("high", HIGH))}
+    flips = [records[done_bit + offset] for offset in FLIPS]
+    for record in flips:
+        expect_code(record, null_code, "test-current")
+    for name, code in (("trimmed", trim_code), ("null", null_code), ("mid", 16), ("low", 0), ("high", 31)):
+        expect_code(at[name], code, name)
+        if at[name]["test"] != TEST_ZERO:
+            raise BenchError(f"the {name} bit carries test code {at[name]['test']}")
     trip, overlap = trip_point([(r["v"], r["decision"]) for r in flips])
-    levels = {}
-    for r in records:
-        if r["test"] == TEST_ZERO and r["round"] == 0:
-            levels[r["code"]] = r["v"]
-    wanted = {"null": null_code, "mid": 16, "low": 0, "high": 31, "trimmed": trim_code}
-    missing = [name for name, code in wanted.items() if code not in levels]
-    if missing:
-        raise BenchError(f"no rest bit at the {', '.join(missing)} code")
-    result = {name: trip - levels[code] for name, code in wanted.items()}
+    result = {name: trip - record["v"] for name, record in at.items()}
     result["null_code"] = null_code
     result["trip"] = trip
     result["overlap"] = overlap
@@ -90,11 +106,29 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def simulate(env):
-    folder = pathlib.Path(env["SIGNOFF_DIR"])
-    logic = ROOT / "build" / "logic" / "trim_bench.vvp"
+def logic_link(folder, name):
+    """A lowercase link to the compiled logic in the run folder, because ngspice lowercases a d_cosim path."""
+    logic = ROOT / "build" / "logic" / f"{name}.vvp"
     if not logic.is_file():
         raise BenchError(f"{logic} is missing; run make logic")
+    link = folder / f"{name.lower()}.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(logic)
+    return link.name
+
+
+def check_log(path):
+    text = path.read_text(errors="replace")
+    if "mismatched XSPICE/co-simulator" in text:
+        raise BenchError(f"the co-simulation loaded no logic ports, see {path}")
+    if "rror" in text:
+        raise BenchError(f"ngspice failed, see {path}")
+
+
+def simulate(env):
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    logic = logic_link(folder, "trim_bench")
     deck = "\n".join([
         "trim: product search and threshold measurement",
         f".include {env['SIGNOFF_HEADER']}",
@@ -108,9 +142,9 @@ def simulate(env):
     (folder / "trim.sp").write_text(deck)
     with (folder / "trim.log").open("w") as log:
         done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "trim.log").read_text(errors="replace")
-    if done.returncode != 0 or "rror" in text:
+    if done.returncode != 0:
         raise BenchError(f"ngspice failed, see {folder / 'trim.log'}")
+    check_log(folder / "trim.log")
     return read_table(folder / "trim.txt")
 
 
@@ -118,16 +152,26 @@ def main():
     env = environment()
     vdd = supply_voltage()
     table = simulate(env)
-    records = bit_records(table, vdd, BITS)
-    trim_code = word(table, [f"trim_code{bit}" for bit in range(4, -1, -1)], column(table, "time")[-1], vdd)
-    found = thresholds(records, trim_code)
-    for record_index, record in enumerate(records):
-        print(f"bit {record_index:2d}: code {record['code']:2d} round {record['round']} test {record['test']:3d}"
-              f" input {1e3 * record['v']:+8.3f} mV decision {record['decision']}")
+    time = column(table, "time")
+    done = rising_edges(time, column(table, "trim_done"), 0.5 * vdd)
+    if done.size == 0:
+        raise BenchError("the trim search never finished")
+    records, starts = bit_records(table, vdd, bit_starts(table, vdd).size - 1)
+    done_bit = int(starts.searchsorted(done[0]) - 1)
+    trim_code = word(table, [f"trim_code{bit}" for bit in range(4, -1, -1)], done[0] + 1e-9, vdd)
+    found = thresholds(records, done_bit, trim_code)
+    null_names = [f"null{bit}" for bit in range(5, -1, -1)]
+    for index, record in enumerate(records):
+        print(f"bit {index:2d}: code {record['code']:2d} round {record['round']} test {record['test']:3d}"
+              f" after A {1e3 * record['after_a']:+8.3f} mV input {1e3 * record['v']:+8.3f} mV"
+              f" decision {record['decision']}")
+    print(f"squarer_code = {word(table, null_names, time[-1], vdd)}")
+    print(f"trim_done_bit = {done_bit}")
     print(f"null_code = {found['null_code']}")
     print(f"trim_code = {trim_code}")
     print(f"trip_mv = {1e3 * found['trip']:.3f}")
     print(f"overlap_mv = {1e3 * found['overlap']:.3f}")
+    print(f"after_window_a_mv = {1e3 * records[done_bit + TRIMMED]['after_a']:.3f}")
     for name, value in figures(found).items():
         print(f"{name} = {value:.3f}")
     return 0

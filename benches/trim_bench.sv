@@ -1,87 +1,94 @@
 // Trim logic with a tester that searches, loads the null and steps a test current, for the trim bench.
 `timescale 1ps/1ps
 module trim_bench (
-  input  wire [2:0]  pins_in,    // bitclk, rst_n, rx_data
-  output wire [19:0] pins_out    // dac_code[4:0], dac_round, trim_done, trim_range, trim_code[4:0], test_code[6:0]
+  input  wire [3:0]  pins_in,    // bitclk, rst_n, rx_data, dump
+  output wire [27:0] pins_out    // dac_code[4:0], dac_round, sq_code[5:0], sq_round, hold_b, trim_done,
+                                 // trim_range, trim_code[4:0], test_code[6:0]
 );
 
-  wire bitclk  = pins_in[2];
-  wire rst_n   = pins_in[1];
-  wire rx_data = pins_in[0];
+  wire bitclk  = pins_in[3];
+  wire rst_n   = pins_in[2];
+  wire rx_data = pins_in[1];
+  wire dump    = pins_in[0];
 
   wire [4:0] dac_code, trim_code;
-  wire       dac_round, trim_done, trim_range;
+  wire [5:0] sq_code;
+  wire       dac_round, sq_round, hold_b, trim_done, trim_range;
 
   localparam int STEP = 3;
   localparam [6:0] ZERO = 7'd64;
 
   // TESTER SEQUENCE
-  // search, then a successive approximation of the test current that flips the decision at the null,
-  // then rest bits at each code of interest; a new code is held two bits because the trim logic registers it
-  localparam [3:0] SEARCH = 4'd0, LOAD = 4'd1, FLIP = 4'd2, NULL_REST = 4'd3, MID = 4'd4, LOW = 4'd5,
-                   HIGH = 4'd6, TRIMMED = 4'd7, IDLE = 4'd8;
+  // It acts on the falling edge of BITCLK, at the end of window A. The test current it sets flows in the
+  // window B of the same bit, and a trim register it writes reaches the DAC at the next BITCLK, so every
+  // trial and every rest code takes one bit. After the search: one bit at the trimmed code, one idle bit,
+  // seven bits of successive approximation of the test current that flips the decision at the null, then
+  // rest bits at the null, mid, low and high codes.
+  localparam [2:0] SEARCH = 3'd0, WAIT = 3'd1, FLIP = 3'd2, MID = 3'd3, LOW = 3'd4, HIGH = 3'd5, IDLE = 3'd6;
 
-  reg [3:0] state = SEARCH;
+  reg [2:0] state = SEARCH;
   reg       trim_en = 1'b0;
   reg [4:0] thr_code = 5'd0;
-  reg [4:0] null_code = 5'd0;
   reg [6:0] test_code = ZERO;
   reg [2:0] trial = 3'd6;
-  reg       settle = 1'b0;
+  reg [1:0] wait_bits = 2'd0;
+  reg       first = 1'b1;
 
-  always @(posedge bitclk or negedge rst_n)
+  always @(negedge bitclk or negedge rst_n)
     if (!rst_n) begin
       state     <= SEARCH;
       trim_en   <= 1'b0;
       thr_code  <= 5'd0;
-      null_code <= 5'd0;
       test_code <= ZERO;
       trial     <= 3'd6;
-      settle    <= 1'b0;
+      wait_bits <= 2'd0;
+      first     <= 1'b1;
     end else begin
-      settle <= 1'b0;
       case (state)
         SEARCH: begin
           trim_en <= 1'b1;
           if (trim_done) begin
-            null_code <= (trim_code >= STEP) ? trim_code - STEP : 5'd0;
             thr_code  <= (trim_code >= STEP) ? trim_code - STEP : 5'd0;
             trim_en   <= 1'b0;
-            state     <= LOAD;
+            wait_bits <= 2'd2;
+            state     <= WAIT;
           end
         end
-        // TRIM_DONE clears on the same edge at which the DAC takes the trim register
-        LOAD: if (!trim_done) begin
-          test_code <= ZERO;
-          state <= FLIP;
+        // the DAC keeps the trimmed code until the synchronizer has seen TRIM_EN fall
+        WAIT: begin
+          wait_bits <= wait_bits - 2'd1;
+          if (wait_bits == 2'd1) state <= FLIP;
         end
         FLIP: begin
-          // a one means the test current already beats the threshold, so drop the trial bit
-          if (rx_data) test_code[trial] <= 1'b0;
-          if (trial == 3'd0) begin
-            state <= NULL_REST;
+          // a one means the test current already beats the threshold, so the trial bit is dropped
+          if (first) begin
+            first     <= 1'b0;
             test_code <= ZERO;
-            settle <= 1'b1;
           end else begin
-            test_code[trial - 3'd1] <= 1'b1;
-            trial <= trial - 3'd1;
+            if (rx_data) test_code[trial] <= 1'b0;
+            if (trial == 3'd0) begin
+              test_code <= ZERO;
+              thr_code  <= 5'd16;
+              state     <= MID;
+            end else begin
+              test_code[trial - 3'd1] <= 1'b1;
+              trial <= trial - 3'd1;
+            end
           end
         end
-        NULL_REST: if (!settle) begin thr_code <= 5'd16;      state <= MID;     settle <= 1'b1; end
-        MID:       if (!settle) begin thr_code <= 5'd0;       state <= LOW;     settle <= 1'b1; end
-        LOW:       if (!settle) begin thr_code <= 5'd31;      state <= HIGH;    settle <= 1'b1; end
-        HIGH:      if (!settle) begin thr_code <= trim_code;  state <= TRIMMED; settle <= 1'b1; end
-        TRIMMED:   if (!settle) begin state <= IDLE; end
+        MID:     begin thr_code <= 5'd0;  state <= LOW;  end
+        LOW:     begin thr_code <= 5'd31; state <= HIGH; end
+        HIGH:    state <= IDLE;
         default: ;
       endcase
     end
 
   trim_sar dut (
-    .bitclk(bitclk), .rst_n(rst_n), .trim_en(trim_en), .rx_data(rx_data), .thr_code(thr_code),
-    .dac_code(dac_code), .dac_round(dac_round), .trim_code(trim_code), .trim_done(trim_done),
-    .trim_range(trim_range)
+    .bitclk(bitclk), .dump(dump), .rst_n(rst_n), .trim_en(trim_en), .rx_data(rx_data), .thr_code(thr_code),
+    .sq_code(sq_code), .sq_round(sq_round), .hold_b(hold_b), .dac_code(dac_code), .dac_round(dac_round),
+    .trim_code(trim_code), .trim_done(trim_done), .trim_range(trim_range)
   );
 
-  assign pins_out = {dac_code, dac_round, trim_done, trim_range, trim_code, test_code};
+  assign pins_out = {dac_code, dac_round, sq_code, sq_round, hold_b, trim_done, trim_range, trim_code, test_code};
 
 endmodule

@@ -1,12 +1,16 @@
-// Successive-approximation search of the threshold code that nulls the receiver, plus a fixed step.
+// Squarer null after every reset, then the successive-approximation search of the threshold code, plus a fixed step.
 module trim_sar #(
   parameter int STEP = 3
 ) (
   input  logic       bitclk,
+  input  logic       dump,        // falls when the integrator leaves its dump, well before window A
   input  logic       rst_n,
   input  logic       trim_en,     // asynchronous, from the tester
   input  logic       rx_data,     // decision of the previous bit
   input  logic [4:0] thr_code,    // trim register of the microcontroller
+  output logic [5:0] sq_code,     // squarer offset trim
+  output logic       sq_round,    // its half-step rounding unit
+  output logic       hold_b,      // keeps window B open while the squarer is nulled
   output logic [4:0] dac_code,
   output logic       dac_round,   // half-step rounding unit
   output logic [4:0] trim_code,
@@ -14,14 +18,58 @@ module trim_sar #(
   output logic       trim_range
 );
 
-  // TRIM_EN SYNCHRONIZER
-  logic enable_meta, enable_sync, enable_last;
+  // BIT PARITY
+  // toggles at the start of every window A, so the null acts only on a DUMP that follows a window A
+  logic parity;
 
   always_ff @(posedge bitclk or negedge rst_n)
-    if (!rst_n) {enable_meta, enable_sync, enable_last} <= '0;
-    else        {enable_meta, enable_sync, enable_last} <= {trim_en, enable_meta, enable_sync};
+    if (!rst_n) parity <= 1'b0;
+    else        parity <= !parity;
 
-  wire start = enable_sync && !enable_last;
+  // SQUARER NULL
+  // One decision a bit on window A alone, with window B held open. Each trial code is registered on the
+  // falling edge of DUMP, when RX_DATA is valid and window A is at least 4 ns away, because a code changed
+  // on BITCLK would reach the squarer as window A opens.
+  logic       null_busy, null_parity;
+  logic [2:0] null_pointer;         // squarer bit under trial
+
+  always_ff @(negedge dump or negedge rst_n)
+    if (!rst_n) begin
+      null_busy    <= 1'b1;
+      null_parity  <= 1'b0;
+      null_pointer <= 3'd5;
+      sq_code      <= 6'b100000;
+      sq_round     <= 1'b1;
+    end else if (null_busy && parity != null_parity) begin
+      null_parity           <= parity;
+      sq_code[null_pointer] <= rx_data;
+      if (null_pointer == 3'd0) begin
+        null_busy <= 1'b0;
+        sq_round  <= 1'b0;
+      end else begin
+        sq_code[null_pointer - 3'd1] <= 1'b1;
+        null_pointer                 <= null_pointer - 3'd1;
+      end
+    end
+
+  assign hold_b = null_busy;
+
+  // TRIM_EN SYNCHRONIZER
+  logic enable_meta, enable_sync;
+
+  always_ff @(posedge bitclk or negedge rst_n)
+    if (!rst_n) {enable_meta, enable_sync} <= '0;
+    else        {enable_meta, enable_sync} <= {trim_en, enable_meta};
+
+  // the threshold search starts only after the squarer null has applied its final code
+  logic armed_last;
+  wire  armed = enable_sync && !null_busy;
+
+  always_ff @(posedge bitclk or negedge rst_n)
+    if (!rst_n) armed_last <= 1'b0;
+    else        armed_last <= armed;
+
+  wire start = armed && !armed_last;
 
   // SEARCH STATE
   logic       busy;

@@ -1,5 +1,4 @@
-* StrongARM comparator with SR NAND latch, decision and dump gates
-.subckt comparator inp inn strobe clk rx_data done dump vdd vss
+.subckt comparator inp inn strobe run rx_data done dump vdd vss
 
 * INPUT PAIR AND TAIL
 * 8/1 um pair for about 1.4 mV sigma offset; the long channel also lowers its threshold at VCM
@@ -20,30 +19,51 @@ xr2 outp evaluate vdd vdd sg13_lv_pmos w=1u l=0.13u
 xr3 dp evaluate vdd vdd sg13_lv_pmos w=1u l=0.13u
 xr4 dn evaluate vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* OUTPUT INVERTERS
-* The latch gates load outp and outn differently in each latch state, which made the comparator repeat its
-* last decision for inputs under 0.4 mV. Equal inverters isolate the latch.
-xsetinv set outn vdd vss sg13g2_inv_1
-xrstinv reset outp vdd vss sg13g2_inv_1
+* OUTPUT BUFFERS
+* A NAND input loads its node differently in each latch state, which made the comparator repeat its last
+* decision for inputs under 0.4 mV. Equal inverters take the load off outp and outn.
+xsetinv outn_b outn vdd vss sg13g2_inv_1
+xsetbuf set_n outn_b vdd vss sg13g2_inv_1
+xrstinv outp_b outp vdd vss sg13g2_inv_1
+xrstbuf reset_n outp_b vdd vss sg13g2_inv_1
 
-* SR LATCH
-* both inputs sit low during precharge, so RX_DATA holds the last decision until the next strobe
-xset data_n set data vdd vss sg13g2_nor2_1
-xrst data reset data_n vdd vss sg13g2_nor2_1
+* SR NAND LATCH
+* both inputs sit high during precharge, so RX_DATA holds the last decision until the next strobe
+xset data set_n data_n vdd vss sg13g2_nand2_1
+xrst data_n reset_n data vdd vss sg13g2_nand2_1
 xout rx_data data vdd vss sg13g2_buf_2
 
-* DONE, DUMP AND SELF-TIMED RESET
-* The comparator's precharge kicks its input devices' drains by a full swing, which couples into the
-* integrator outputs. A decision sets DUMP until CLK falls, and the comparator resets half a nanosecond after
-* DUMP rises, so that kick lands while the integrator is still dumped and leaves no memory of the decision.
-xdone done_raw set reset vdd vss sg13g2_or2_1
+* DECISION FLAG
+* an SR latch set by the first decision of a strobe and cleared while STROBE is low, so the comparator
+* decides once a bit
+xdone done_raw set_n reset_n vdd vss sg13g2_nand2_1
 xdonebuf done done_raw vdd vss sg13g2_buf_1
-xtie one vdd vss sg13g2_tiehi
-xdumpff dumped dumped_n done_raw one clk vdd vss sg13g2_dfrbp_1
-xdumpbuf dump dumped vdd vss sg13g2_buf_4
-xdumpdly dumped_late dumped vdd vss sg13g2_dlygate4sd3_1
-xdumplate dumped_late_n dumped_late vdd vss sg13g2_inv_1
-xevaluate evaluate strobe dumped_late_n vdd vss sg13g2_and2_1
+xstrobeinv strobe_n strobe vdd vss sg13g2_inv_1
+xdecset decided_n done_raw decided vdd vss sg13g2_nor2_1
+xdecrst decided strobe_n decided_n vdd vss sg13g2_nor2_1
+
+* SELF-TIMED RESET
+* The precharge kicks the input devices' drains by a full swing, which couples into the integrator outputs.
+* The comparator resets about half a nanosecond after its decision, while DUMP already holds the integrator.
+xdecdly decided_late decided vdd vss sg13g2_dlygate4sd1_1
+xdeclate decided_late_n decided_late vdd vss sg13g2_inv_1
+xevaluate evaluate strobe decided_late_n vdd vss sg13g2_and2_1
+
+* SELF-TIMED DUMP
+* DUMP lasts the delay of two starved stages from the decision (6.6 ns at tt, 3.9 to 11.7 ns over the corners), and is held while the phase block is in reset so that
+* the summing nodes have a DC path at the operating point.
+xdumpp1 dump_a decided vdd vdd sg13_lv_pmos w=1u l=0.13u $ quick recovery, ready well before the next strobe
+xdumpn1 dump_a decided vss vss sg13_lv_nmos w=0.3u l=4u $ starved, about 3 ns into its capacitor at tt
+xdumpc1 dump_a vss cap_cmim w=5.2u l=5.2u $ 41 fF, sets the DUMP length with the starved pair
+xdumpi1 dump_b dump_a vdd vss sg13g2_inv_1
+xdumpp2 dump_c dump_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ as the first stage
+xdumpn2 dump_c dump_b vss vss sg13_lv_nmos w=0.3u l=4u $ as the first stage
+xdumpc2 dump_c vss cap_cmim w=5.2u l=5.2u $ as the first stage
+xdumpi2 dump_d6 dump_c vdd vss sg13g2_inv_1
+xexpired expired_n dump_d6 vdd vss sg13g2_inv_1
+xpulse pulse_n decided expired_n vdd vss sg13g2_nand2_1
+xdumpor dump_raw run pulse_n vdd vss sg13g2_nand2_1
+xdumpbuf dump dump_raw vdd vss sg13g2_buf_4
 
 * WIRE LOADS
 xw1 outp vss cparasitic c=3f

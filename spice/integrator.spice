@@ -1,4 +1,4 @@
-.subckt integrator inp inn outp outn sump sumn win_a win_b dump vcm ib vdd vss
+.subckt integrator inp inn outp outn sump sumn win_a win_b dump chop vcm ib vdd vss
 xota sump sumn outp outn cmfb cmfb vcm ib vdd vss integrator_ota
 xnet inp inn outp outn sump sumn win_a win_b dump vdd vss integrator_network
 .ends integrator

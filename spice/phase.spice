@@ -1,5 +1,5 @@
 * Window and strobe phasing from CLK, kit standard cells
-.subckt phase clk rst_n win_a win_b strobe bitclk rst_sync vdd vss
+.subckt phase clk rst_n hold_b dump win_a win_b chop strobe bitclk rst_sync vdd vss
 
 * RESET RETIMING
 * RST_N is released on a CLK rising edge through two flops, so the first CLK low phase after the second
@@ -18,8 +18,11 @@ xclkb clk_n clk vdd vss sg13g2_inv_1
 xlast was_a was_b clk_n next_a run vdd vss sg13g2_dfrbp_1
 
 * WINDOWS
-xwa win_a_raw clk next_b vdd vss sg13g2_nor2_1
-xwb win_b_raw clk next_a vdd vss sg13g2_nor2_1
+* a three-input gate like window B's, so the two windows have the same edges
+xtie0 zero vdd vss sg13g2_tielo
+xwa win_a_raw clk next_b zero vdd vss sg13g2_nor3_1
+* hold_b keeps window B open while the trim logic nulls the squarer on window A alone
+xwb win_b_raw clk next_a hold_b vdd vss sg13g2_nor3_1
 xwabuf win_a win_a_raw vdd vss sg13g2_buf_4
 xwbbuf win_b win_b_raw vdd vss sg13g2_buf_4
 
@@ -35,9 +38,21 @@ xstbuf strobe strobe_late vdd vss sg13g2_buf_4
 
 xrsbuf rst_sync run vdd vss sg13g2_buf_2
 
+* CHOPPER
+* CHOP enters the A state about half a nanosecond after DUMP ends and leaves it about a nanosecond after
+* window A closes, so the dump happens in the B state, the two chopper steps of the summing nodes cancel, and no
+* chopper edge falls inside a window or on a STROBE edge.
+xdumpdly dump_late dump vdd vss sg13g2_dlygate4sd1_1
+xdumpinv dump_late_n dump_late vdd vss sg13g2_inv_1
+xchopdly next_a_late next_a vdd vss sg13g2_dlygate4sd1_1
+xchopen chop_keep next_a_late run vdd vss sg13g2_and2_1
+xchopff chop_state chop_state_n dump_late_n one chop_keep vdd vss sg13g2_dfrbp_1
+xchopbuf chop chop_state vdd vss sg13g2_buf_2
+
 * WIRE LOADS
 xw1 win_a vss cparasitic c=20f
 xw2 win_b vss cparasitic c=30f
 xw3 strobe vss cparasitic c=15f
 xw4 bitclk vss cparasitic c=10f
+xw5 chop vss cparasitic c=20f
 .ends phase

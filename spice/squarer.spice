@@ -1,4 +1,4 @@
-.subckt squarer inp inn outp outn vcm ib vdd vss
+.subckt squarer inp inn outp outn sq5 sq4 sq3 sq2 sq1 sq0 sqr vcm ib vdd vss
 * The output common mode is set by the vcm replica in the bias block, so vcm is not used here.
 
 * LEG REPLICA
