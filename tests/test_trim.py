@@ -45,7 +45,7 @@ def test_ideal_trim_gives_the_residue_of_the_null():
 
 
 def test_null_at_the_low_end_is_code_zero():
-    records, level = bench_records(trim_code=2)
+    records, level = bench_records(trim_code=2, offset=-0.0307)
     found = thresholds(records, DONE_BIT, trim_code=2)
     assert found["null_code"] == 0
 
