@@ -22,6 +22,15 @@ AFTER_DONE = 14
 # the integrator output is read this long after the bit starts, once window A has closed
 AFTER_WINDOW_A_NS = 24.0
 
+# RUN LENGTH
+# bit 0 opens at 77 ns; the tester's sequence ends with bit 24, and the search alone with bit 11
+STOP_NS = 1390
+SEARCH_STOP_NS = 650
+
+VECTORS = ("bitclk strobe rst_sync cmp_p cmp_n rx_data code4 code3 code2 code1 code0 round "
+           "null5 null4 null3 null2 null1 null0 hold test6 test5 test4 test3 test2 test1 test0 "
+           "trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 trim_done trim_range")
+
 
 def word(table, names, when, vdd):
     value = 0
@@ -126,16 +135,34 @@ def check_log(path):
         raise BenchError(f"ngspice failed, see {path}")
 
 
-def simulate(env):
-    folder = pathlib.Path(env["SIGNOFF_DIR"])
+def control(stop_ns):
+    saved = VECTORS.replace("cmp_p cmp_n", "outp outn")
+    return "\n".join([
+        ".control",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        f"save {saved}",
+        f"tran 0.2n {stop_ns}n 0 1n",
+        "let cmp_p = v(outp)",
+        "let cmp_n = v(outn)",
+        f"wrdata trim.txt {VECTORS}",
+        ".endc",
+    ])
+
+
+def simulate(env, netlist=None, stop_ns=STOP_NS, folder=None):
+    """Runs the trim deck on the given netlist (the corner's own by default) and returns its table."""
+    folder = pathlib.Path(folder or env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
     logic = logic_link(folder, "trim_bench")
     deck = "\n".join([
         "trim: product search and threshold measurement",
         f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {netlist or env['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'spice' / 'core.spice'}",
         f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic}\"] delay=50p",
         f".include {ROOT / 'benches' / 'trim_body.inc'}",
+        control(stop_ns),
         ".end",
         "",
     ])
@@ -148,24 +175,31 @@ def simulate(env):
     return read_table(folder / "trim.txt")
 
 
-def main():
-    env = environment()
-    vdd = supply_voltage()
-    table = simulate(env)
+def search_result(table, vdd):
+    """Bit of TRIM_DONE, the trimmed code, and the squarer's null code at that bit."""
     time = column(table, "time")
     done = rising_edges(time, column(table, "trim_done"), 0.5 * vdd)
     if done.size == 0:
         raise BenchError("the trim search never finished")
-    records, starts = bit_records(table, vdd, bit_starts(table, vdd).size - 1)
+    starts = bit_starts(table, vdd)
     done_bit = int(starts.searchsorted(done[0]) - 1)
     trim_code = word(table, [f"trim_code{bit}" for bit in range(4, -1, -1)], done[0] + 1e-9, vdd)
+    squarer_code = word(table, [f"null{bit}" for bit in range(5, -1, -1)], done[0] + 1e-9, vdd)
+    return done_bit, trim_code, squarer_code
+
+
+def main():
+    env = environment()
+    vdd = supply_voltage()
+    table = simulate(env)
+    done_bit, trim_code, squarer_code = search_result(table, vdd)
+    records, _ = bit_records(table, vdd, bit_starts(table, vdd).size - 1)
     found = thresholds(records, done_bit, trim_code)
-    null_names = [f"null{bit}" for bit in range(5, -1, -1)]
     for index, record in enumerate(records):
         print(f"bit {index:2d}: code {record['code']:2d} round {record['round']} test {record['test']:3d}"
               f" after A {1e3 * record['after_a']:+8.3f} mV input {1e3 * record['v']:+8.3f} mV"
               f" decision {record['decision']}")
-    print(f"squarer_code = {word(table, null_names, time[-1], vdd)}")
+    print(f"squarer_code = {squarer_code}")
     print(f"trim_done_bit = {done_bit}")
     print(f"null_code = {found['null_code']}")
     print(f"trim_code = {trim_code}")

@@ -49,13 +49,3 @@ abridge_out [dig_c4 dig_c3 dig_c2 dig_c1 dig_c0 dig_round
 + [code4 code3 code2 code1 code0 round null5 null4 null3 null2 null1 null0 null_round hold trim_done trim_range
 + trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 test6 test5 test4 test3 test2 test1 test0] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
-
-.control
-set wr_vecnames
-set wr_singlescale
-save bitclk strobe rst_sync outp outn rx_data code4 code3 code2 code1 code0 round null5 null4 null3 null2 null1 null0 hold test6 test5 test4 test3 test2 test1 test0 trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 trim_done trim_range
-tran 0.2n 1390n 0 1n
-let cmp_p = v(outp)
-let cmp_n = v(outn)
-wrdata trim.txt bitclk strobe rst_sync cmp_p cmp_n rx_data code4 code3 code2 code1 code0 round null5 null4 null3 null2 null1 null0 hold test6 test5 test4 test3 test2 test1 test0 trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 trim_done trim_range
-.endc
