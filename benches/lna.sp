@@ -22,9 +22,9 @@ xpadmetal pad 0 cparasitic c=60f
 xlna pad lnap lnan ib_lna vdd_lna 0 lna
 xw1 lnap 0 cparasitic c=10f
 xw2 lnan 0 cparasitic c=10f
-xsq lnap lnan sqp sqn vcm ib_sq vdd 0 squarer
-xrinp sqp vcm 0 rsil w=1u l=713u
-xrinn sqn vcm 0 rsil w=1u l=713u
+xsq lnap lnan sqp sqn vdd 0 0 0 0 0 0 vcm ib_sq vdd 0 squarer
+xrinp sqp vcm 0 rsil w=1u l=357u
+xrinn sqn vcm 0 rsil w=1u l=357u
 
 .control
 op

@@ -31,6 +31,16 @@ DAC_BITS = DAC_FIRST_BIT + 32 + 1
 
 LAW_BURSTS_MV = (8.0, 12.7, 20.0, 32.0, 50.0, 80.0)
 
+# DRIFT RUNS
+# after a reset the squarer null takes bits 0 to 5; W 0 W 0 follows at the low supply, the supply moves
+# to its high limit during bit 10, and W 0 W 0 follows again
+DRIFT_NULL_BITS = 6
+DRIFT_PATTERN = "W0W0"
+DRIFT_LOW_FIRST = DRIFT_NULL_BITS
+DRIFT_HIGH_FIRST = DRIFT_NULL_BITS + len(DRIFT_PATTERN) + 1
+DRIFT_BITS = DRIFT_HIGH_FIRST + len(DRIFT_PATTERN)
+DRIFT_SUPPLY_STEP_NS = (BIT0_NS + (DRIFT_HIGH_FIRST - 1) * BIT_NS + 5, BIT0_NS + (DRIFT_HIGH_FIRST - 1) * BIT_NS + 35)
+
 
 def amplitudes_mv(pattern):
     """EMF peak of every data bit of a pattern, in mV."""

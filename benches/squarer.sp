@@ -1,6 +1,6 @@
 squarer bench
 
-.param gcal=1
+.param gcal=1 code=32 round_bit=0 connected=0
 .func burst(amp, center) {amp*exp(-(time-center)*(time-center)/(2*0.7n*0.7n))*cos(2*pi*4.5g*(time-center))}
 
 * SUPPLIES AND BIAS
@@ -15,26 +15,37 @@ xddac ib_dac ib_dac 0 0 sg13_lv_nmos w=2u l=1u
 * BURSTS
 * gcal is set from the ac run, so each amplitude is peak differential at the squarer pins.
 bsig sig0 0 v = {gcal}*(burst(8m, 40n) + burst(12.7m, 70n) + burst(20m, 100n) + burst(32m, 130n)
-+ + burst(50m, 160n) + burst(80m, 190n) + burst(57m, 220n) + burst(600m, 250n))
++ + burst(50m, 160n) + burst(80m, 190n) + burst(64m, 220n) + burst(600m, 250n))
 vac sig sig0 dc 0 ac 1
 esp srcp 0 sig 0 0.5
 esn srcn 0 sig 0 -0.5
 rsp srcp inp 200
 rsn srcn inn 200
 
+* TRIM CODE
+vsq5 sq5 0 {vdd*floor(code/32)}
+vsq4 sq4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vsq3 sq3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vsq2 sq2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vsq1 sq1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vsq0 sq0 0 {vdd*(code - 2*floor(code/2))}
+vsqr sqr 0 {vdd*round_bit}
+
 * SQUARER
-xs inp inn outp outn vcm ib_sq vdds 0 squarer
+xs inp inn outp outn sq5 sq4 sq3 sq2 sq1 sq0 sqr vcm ib_sq vdds 0 squarer
 
 * INTEGRATOR INPUT
-* The summing nodes are a buffered copy of vcm, so the 5 kohm loads draw nothing from the vcm pin.
-* The loads connect at 20 ns, after the unloaded common mode has been measured.
+* The summing nodes are a buffered copy of vcm, so the 2.5 kohm loads draw nothing from the vcm pin.
+* In the transient the loads connect at 20 ns, after the unloaded common mode has been measured.
 evg vg 0 vcm 0 1
-vconnect connect 0 pwl(0 0 20n 0 20.1n 1)
+vconnect connect 0 pwl(0 {connected} 20n {connected} 20.1n 1)
 swp outp loadp connect 0 window
 swn outn loadn connect 0 window
 .model window sw vt=0.5 ron=1 roff=1e12
-xrlp loadp vg 0 rsil w=1u l=714u
-xrln loadn vg 0 rsil w=1u l=714u
+xrlp loadp sump 0 rsil w=1u l=357u
+xrln loadn sumn 0 rsil w=1u l=357u
+vsump sump vg 0
+vsumn sumn vg 0
 xwp outp 0 cparasitic c=100f
 xwn outn 0 cparasitic c=100f
 
@@ -44,10 +55,52 @@ ac lin 1 4.5g 4.5g
 let gin = abs(v(inp) - v(inn))
 let gscale = 1/gin
 alterparam gcal = $&gscale
+
+* TRIM CODES
+* Each code is held at its operating point, unloaded for the common mode (op1, op3, op5, op7)
+* and loaded for the differential current into the summing nodes (op2, op4, op6, op8).
+alterparam code = 0
+reset
+op
+let cm = (v(outp) + v(outn))/2 - v(vcm)
+alterparam connected = 1
+reset
+op
+let isum = i(vsump) - i(vsumn)
+alterparam code = 32
+alterparam connected = 0
+reset
+op
+let cm = (v(outp) + v(outn))/2 - v(vcm)
+alterparam connected = 1
+reset
+op
+let isum = i(vsump) - i(vsumn)
+alterparam code = 63
+alterparam connected = 0
+reset
+op
+let cm = (v(outp) + v(outn))/2 - v(vcm)
+alterparam connected = 1
+reset
+op
+let isum = i(vsump) - i(vsumn)
+alterparam code = 32
+alterparam round_bit = 1
+alterparam connected = 0
+reset
+op
+let cm = (v(outp) + v(outn))/2 - v(vcm)
+alterparam connected = 1
+reset
+op
+let isum = i(vsump) - i(vsumn)
+alterparam round_bit = 0
+alterparam connected = 0
 reset
 
 * TRANSIENT
-save v(outp) v(outn) v(vcm) i(vdds) i(vddb)
+save v(outp) v(outn) v(vcm) i(vdds) i(vddb) i(vsump) i(vsumn)
 save @n.xs.xmq1.nsg13_lv_nmos[vds] @n.xs.xmq1.nsg13_lv_nmos[vdss]
 save @n.xs.xmq2.nsg13_lv_nmos[vds] @n.xs.xmq2.nsg13_lv_nmos[vdss]
 save @n.xs.xmq3.nsg13_lv_nmos[vds] @n.xs.xmq3.nsg13_lv_nmos[vdss]
@@ -61,7 +114,12 @@ meas tran cm_lo min cmerr from=5n to=19n
 meas tran vcm_v avg v(vcm) from=5n to=19n
 meas tran isquarer avg i(vdds) from=5n to=19n
 meas tran ibiasblock avg i(vddb) from=5n to=19n
-let out_cm_err_mv = 1000*max(abs(cm_hi), abs(cm_lo))
+let cm_codes_mv = 1000*max(max(abs(op1.cm), abs(op3.cm)), max(abs(op5.cm), abs(op7.cm)))
+let out_cm_err_mv = max(1000*max(abs(cm_hi), abs(cm_lo)), cm_codes_mv)
+let trim_span_ua = 1e6*(op6.isum - op2.isum)
+let trim_lsb_ua = trim_span_ua/63
+let trim_mid_ua = 1e6*op4.isum
+let trim_round_lsb = 1e6*(op8.isum - op4.isum)/trim_lsb_ua
 let idd_squarer_ma = -1000*isquarer
 let idd_bias_ma = -1000*ibiasblock
 
@@ -98,10 +156,11 @@ let ratio = energy/(amp*amp)
 let law_dev_db = 10*log10(vecmax(ratio)/vecmin(ratio))
 let law_fit_k = sqrt(vecmax(ratio)*vecmin(ratio))
 
-* GAIN
-* R_in C_f of the integrator is 5 ns.
-let signal_57mv_mvns = 1e12*(s7 - b7)
-let integrated_57mv_mv = signal_57mv_mvns/5
+* SIGNAL CHARGE
+let isum = i(vsump) - i(vsumn)
+meas tran q7 integ isum from=217n to=223n
+meas tran qb7 integ isum from=205n to=211n
+let charge_64mv_fc = 1e15*(q7 - qb7)
 
 * QUAD HEADROOM
 let h1 = @n.xs.xmq1.nsg13_lv_nmos[vds] - @n.xs.xmq1.nsg13_lv_nmos[vdss]
@@ -126,7 +185,7 @@ if away_end ge 1m
 end
 let recovery_ns = 1e9*(settled - 250n)
 
-print law_dev_db law_fit_k signal_57mv_mvns integrated_57mv_mv
+print law_dev_db law_fit_k charge_64mv_fc trim_lsb_ua trim_span_ua trim_mid_ua trim_round_lsb
 print out_cm_err_mv vcm_v quad_headroom_mv recovery_ns idd_squarer_ma idd_bias_ma
 .endc
 .end

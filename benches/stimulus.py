@@ -49,6 +49,18 @@ def rx_stop_ns(pattern):
     return patterns.BIT0_NS + bits * patterns.BIT_NS
 
 
+def drift_bursts():
+    bursts = []
+    for first in (patterns.DRIFT_LOW_FIRST, patterns.DRIFT_HIGH_FIRST):
+        for index, millivolts in enumerate(patterns.amplitudes_mv(patterns.DRIFT_PATTERN)):
+            bursts.append((patterns.window_b_ns(first + index) + patterns.PULSE_AFTER_WINDOW_NS, millivolts * 1e-3))
+    return bursts
+
+
+def drift_stop_ns():
+    return patterns.BIT0_NS + (patterns.DRIFT_BITS + 1) * patterns.BIT_NS
+
+
 def law_bursts():
     return [(patterns.window_b_ns(bit) + patterns.PULSE_AFTER_WINDOW_NS + 0.4, millivolts * 1e-3)
             for bit, millivolts in patterns.law_schedule()]
@@ -80,6 +92,7 @@ def main():
         pwl_source("vemf", "emf", rx_bursts(patterns.WEAK), rx_stop_ns(patterns.WEAK)))
     (folder / "rx_mixed_emf.inc").write_text(
         pwl_source("vemf", "emf", rx_bursts(patterns.MIXED), rx_stop_ns(patterns.MIXED)))
+    (folder / "drift_emf.inc").write_text(pwl_source("vemf", "emf", drift_bursts(), drift_stop_ns()))
     (folder / "core_law_drive.inc").write_text(
         pwl_source("vdrive", "drive", law_bursts(), law_stop_ns()))
     (folder / "dac_codes.inc").write_text(code_sources(list(range(32)), patterns.DAC_FIRST_BIT))

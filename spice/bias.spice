@@ -42,9 +42,9 @@ xmpsqd psq psq vdd vdd sg13_lv_pmos w=8u l=2u ng=8
 xmpsq ib_sq psq vdd vdd sg13_lv_pmos w=8u l=2u ng=8
 
 * VCM REPLICA
-* Copies of the squarer's leg replica (two) and bleed (one), gated by ib_sq, leave one
-* quarter of a squarer load current in four times its load, so vcm follows the squarer's
-* output and not ib_sq's accuracy.
+* Copies of the squarer's leg replica (twelve) and bleed diode (ten), gated by ib_sq, leave half
+* of a squarer load current in twice its load, so vcm follows the squarer's output and not
+* ib_sq's accuracy. The bleed copies stand for the fixed bleed and the trim pool.
 xrrep1 vdd rep1 vss rsil w=0.5u l=78u
 xrrep2 rep1 rep2 vss rsil w=0.5u l=78u
 xrrep3 rep2 rep3 vss rsil w=0.5u l=78u
@@ -60,28 +60,20 @@ xrrep12 rep11 rep12 vss rsil w=0.5u l=78u
 xrrep13 rep12 rep13 vss rsil w=0.5u l=78u
 xrrep14 rep13 rep14 vss rsil w=0.5u l=78u
 xrrep15 rep14 rep15 vss rsil w=0.5u l=78u
-xrrep16 rep15 rep16 vss rsil w=0.5u l=78u
-xrrep17 rep16 rep17 vss rsil w=0.5u l=78u
-xrrep18 rep17 rep18 vss rsil w=0.5u l=78u
-xrrep19 rep18 rep19 vss rsil w=0.5u l=78u
-xrrep20 rep19 rep20 vss rsil w=0.5u l=78u
-xrrep21 rep20 rep21 vss rsil w=0.5u l=78u
-xrrep22 rep21 rep22 vss rsil w=0.5u l=78u
-xrrep23 rep22 rep23 vss rsil w=0.5u l=78u
-xrrep24 rep23 vcm vss rsil w=0.5u l=78u
-xmcas vcm vqb casc vss sg13_lv_nmos w=4u l=0.13u ng=8
-xmpair casc ib_sq ctail vss sg13_lv_nmos w=4u l=0.13u ng=8
-xmtail ctail ib_sq vss vss sg13_lv_nmos w=4u l=0.25u ng=4
+xrrep16 rep15 vcm vss rsil w=0.5u l=78u
+xmcas vcm vqb casc vss sg13_lv_nmos w=24u l=0.13u ng=48           ; 12 ib, the quad at replica density
+xmpair casc ib_sq ctail vss sg13_lv_nmos w=24u l=0.13u ng=48
+xmtail ctail ib_sq vss vss sg13_lv_nmos w=24u l=0.25u ng=24
 xcvcm vcm vss cap_cmim w=28u l=28u
 
 * BLEED COPY
 xmbc pbleed ib_sq btail vss sg13_lv_nmos w=2u l=0.13u ng=4
 xmbt btail ib_sq vss vss sg13_lv_nmos w=2u l=0.25u ng=2
 xmbd pbleed pbleed vdd vdd sg13_lv_pmos w=4u l=2u ng=4
-xmbl vcm pbleed vdd vdd sg13_lv_pmos w=4u l=2u ng=4
+xmbl vcm pbleed vdd vdd sg13_lv_pmos w=40u l=2u ng=40            ; 10 ib
 
 * CASCODE BIAS
 xmpqb vqb psq vdd vdd sg13_lv_pmos w=8u l=2u ng=8
 xmqb vqb vqb vstack vss sg13_lv_nmos w=2u l=0.13u ng=4
-xmsb vstack vstack vss vss sg13_lv_nmos w=16u l=4u ng=4
+xmsb vstack vstack vss vss sg13_lv_nmos w=64u l=4u ng=16
 .ends bias
