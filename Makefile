@@ -7,7 +7,7 @@ PYTHON  ?= python3
 LOGIC   := build/logic/rx_logic.vvp build/logic/trim_bench.vvp
 RTL     := rtl/trim_sar.sv
 
-.PHONY: all logic stimulus sim bench pytest signoff test clean skew
+.PHONY: all logic stimulus sim bench pytest signoff test clean crossings
 
 all: logic
 
@@ -46,16 +46,12 @@ test: pytest signoff
 clean:
 	rm -rf build
 
-# QUAD SKEW RUN
-# The trim bench again, with 5 mV in series with one quad gate of the squarer; the null code must not move.
-SKEW_RUN := build/signoff/buglerx.sim.trim/spec/trim/tt
-skew: logic
-	signoff sim $(CONFIG) trim --corner tt --samples 0
-	rm -rf build/skew && mkdir -p build/skew
-	cp $(SKEW_RUN)/header.spice build/signoff/buglerx.sim.trim/spice/.spiceinit build/skew/
-	sed -e '/^\.subckt squarer /a vskew quad_skew gqp 5m' \
-	    -e '/^xmq1 /s/ gqp / quad_skew /' $(SKEW_RUN)/cells.spice > build/skew/cells.spice
-	@grep -q '^vskew' build/skew/cells.spice && grep -q '^xmq1 .* quad_skew ' build/skew/cells.spice
-	SIGNOFF_HEADER=$(CURDIR)/build/skew/header.spice SIGNOFF_NETLIST=$(CURDIR)/build/skew/cells.spice \
-	  SIGNOFF_DIR=$(CURDIR)/build/skew SIGNOFF_VDD=1.2 $(PYTHON) -m benches.trim | tee build/skew/result.txt
-	@echo "without skew:"; grep -E '^(null_code|trim_code)' $(SKEW_RUN)/command.log
+# CROSSING RUNS
+# Each block's shortest bench once at the crossings of the specification's ranges, outside CI; the results
+# are kept in doc/design_notes.rst.
+CROSSINGS := cross_slow_cold_high cross_fast_hot_low cross_fast_mos_slow_passives cross_slow_mos_fast_passives
+CROSS_BENCHES := lna squarer ota_loop phase core_windows
+crossings: logic
+	@for corner in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do \
+	  echo "== $$bench $$corner"; signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	  | grep -E '^(row|$$bench)'; done; done
