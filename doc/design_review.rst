@@ -121,3 +121,107 @@ the skew it found null code 10, with 4.77 mV at mid-code, so the two windows too
 squarer's offset. With 0.25 pF feedback caps the offset integrates to a large swing in window A, and window B
 starts from that swing, so the two windows do not see the same OTA. This is open and listed in
 signoff/pending.
+
+Third review: the chopped reference window
+------------------------------------------
+
+The plan after the first receiver (chopped OTA in window A, squarer null, self-timed DUMP, level plan in
+threshold steps) was read once by a reviewer who had no part in it, and its fixes once more by a second
+reviewer. The table keeps both readings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 28 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - V1
+     - The signal and the DAC step share C_f, so a weak one counted in steps is the signal charge over
+       2 I_code T whatever C_f is. With 4.8 fC and 0.1 uA a code it is 4 steps at tt and 2.5 at the corner
+       floor, under the three-step threshold.
+     - high
+     - The level plan is counted in steps. A code moves 0.1 uA into one summing node in window B, which is
+       50 nA moved between them (0.6 fC, 2 mV on 0.3 pF), from sources of 0.1 uA whose unused current goes to
+       a spill node near VCM. A weak one is at least 8 steps at tt and 6 at every corner.
+     - rx_weak and rx_mixed print the weak signal and its charge; rows weak_margins and mixed_margins (3 mV
+       at every corner) and dac_step
+     - yes
+   * - V2
+     - DUMP was cleared by the CLK edge that opens window A, through a flop, so the dump switch opened 0.15 to
+       0.33 ns into window A and window A was 3.7% short of window B. The phase bench measured gate pulses and
+       could not see it.
+     - high
+     - DUMP is self-timed from the decision by two starved stages and ends at least 5 ns before window A at
+       every corner.
+     - core_windows row (a fixed current in window A alone and in both windows, within 0.5%); phase rows
+       dump_clear and chop_order; quad_skew row
+     - yes
+   * - V3
+     - A quad device of 8/0.13 um leaves about 1 V after window A on 0.25 pF at five sigma, past the
+       folded cascode's linear range at 1.08 V, so the two windows would no longer cancel.
+     - high
+     - A 6-bit current-steering trim of the squarer's bleed, searched by the logic on window A alone after
+       every reset, with window B held open and a half-step rounding unit. The reviewer's series capacitor at
+       each squarer output was not taken, because a 400 mV one leaves over half its charge on it.
+     - trim bench prints the output after window A with the null in place; ota_loop prints the range over
+       which A0 holds 60 dB; quad_skew row
+     - yes
+   * - V4
+     - With the dump in the chopper's A state and the read in the B state, the floating summing nodes step
+       by twice the OTA offset at the chopper edge, and a 3 mV OTA skew moves the null by 4 to 7 mV.
+     - high
+     - The dump happens in the B state. CHOP enters the A state after DUMP ends and leaves it after window A,
+       so the two chopper steps cancel. The offset the summing nodes carry once stays in the budget.
+     - ota_skew row (the null moves by the skew itself within one code); chop_order row
+     - yes
+   * - V5
+     - The trim cap of 45 core-minutes allowed 8 bits a sample at the first receiver's rate, against the
+       25 bits its figures need, and the drift and skew rows were not in the CI budget.
+     - medium
+     - Bit counts set from a measured sample. The trim tester moves one trial or rest code a bit, and the
+       skew runs stop after the search.
+     - core-minutes of each bench from the whole run, in the design notes
+     - yes
+   * - W1
+     - A squarer trial code registered on BITCLK reaches the squarer as window A opens and loses 12 to 19% of
+       each code change, so the null ends 1 to 2.5 steps off at slow.
+     - high
+     - Each trial code of the squarer null is registered on the falling edge of DUMP, at least 4 ns before
+       window A. The threshold DAC keeps BITCLK.
+     - the trim bench at tt (the null ends with 0.3 mV after window A); a run with the null placed at 9.5
+       codes at tt and slow_hot
+     - trim bench yes; the 9.5-code run no (listed)
+   * - W2
+     - TRIM_EN raised at the release started the threshold search while window B was still held, so four
+       threshold bits were decided on window A.
+     - high
+     - The threshold search starts only after the null has applied its final code.
+     - the trim and rx benches raise TRIM_EN at the first BITCLK after the release and print the bit of
+       TRIM_DONE; the logic bench of the next work raises it after each of the first eight BITCLKs
+     - benches yes; logic bench no (listed)
+   * - W3
+     - Without rounding, the null ends on the floor code and a reset in the field can move the threshold null
+       by about 1.55 mV.
+     - medium
+     - Six trim bits and a half-step rounding unit during the null.
+     - drift bench prints the squarer code at 27 C and at each temperature; a tt sample forced to the adjacent
+       squarer code
+     - drift bench yes; forced-code run no (listed)
+   * - W4
+     - At the least step of 1.7 mV a weak one of 5.5 steps left a one margin of 2.75 mV.
+     - medium
+     - The floor is 6 steps at every corner.
+     - mixed_margins row at every corner
+     - yes
+   * - W5
+     - A delay cell is about 1.56 times its typical delay at slow and 0.70 times at fast, so an 8 ns DUMP
+       ends about 4 ns before window A at slow.
+     - medium
+     - DUMP is about 6.5 ns at tt from starved stages, whose spread over the corners is measured.
+     - phase bench prints DUMP's length, DUMP fall to window A and both chopper gaps at every corner (rows
+       dump_clear and chop_order); the output left after dumping a clipped integrator is not measured yet
+     - phase bench yes; clipped dump no (listed)
