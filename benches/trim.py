@@ -14,17 +14,17 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # BIT SCHEDULE
 # counted from the bit in which TRIM_DONE rises; see the tester in benches/trim_bench.sv
 TRIMMED = 1
-FLIPS = range(3, 10)
-NULL = 10
-MID, LOW, HIGH = 11, 12, 13
-AFTER_DONE = 14
+FLIPS = range(3, 9)
+NULL = 3
+MID, LOW, HIGH = 9, 10, 11
+AFTER_DONE = 12
 
 # the integrator output is read this long after the bit starts, once window A has closed
 AFTER_WINDOW_A_NS = 24.0
 
 # RUN LENGTH
-# bit 0 opens at 77 ns; the tester's sequence ends with bit 24, and the search alone with bit 11
-STOP_NS = 1390
+# bit 0 opens at 77 ns; the tester's sequence ends with bit 22, and the search alone with bit 11
+STOP_NS = 1240
 SEARCH_STOP_NS = 650
 
 VECTORS = ("bitclk strobe rst_sync cmp_p cmp_n rx_data code4 code3 code2 code1 code0 round "

@@ -22,27 +22,26 @@ module trim_bench (
   // It acts on the falling edge of BITCLK, at the end of window A. The test current it sets flows in the
   // window B of the same bit, and a trim register it writes reaches the DAC at the next BITCLK, so every
   // trial and every rest code takes one bit. After the search: one bit at the trimmed code, one idle bit,
-  // seven bits of successive approximation of the test current that flips the decision at the null, then
-  // rest bits at the null, mid, low and high codes.
-  localparam [2:0] SEARCH = 3'd0, WAIT = 3'd1, FLIP = 3'd2, MID = 3'd3, LOW = 3'd4, HIGH = 3'd5, IDLE = 3'd6;
+  // six bits of successive approximation of the test current that flips the decision at the null (the
+  // first at zero current, which is also the null's rest bit), then rest bits at the mid, low and high codes.
+  localparam [2:0] SEARCH = 3'd0, WAIT = 3'd1, FLIP = 3'd2, LOW = 3'd3, HIGH = 3'd4, IDLE = 3'd5;
+  localparam [6:0] BASE = ZERO - 7'd32;
 
   reg [2:0] state = SEARCH;
   reg       trim_en = 1'b0;
   reg [4:0] thr_code = 5'd0;
-  reg [6:0] test_code = ZERO;
-  reg [2:0] trial = 3'd6;
+  reg [5:0] search = 6'd32;       // test code less BASE
+  reg [2:0] trial = 3'd5;
   reg [1:0] wait_bits = 2'd0;
-  reg       first = 1'b1;
 
   always @(negedge bitclk or negedge rst_n)
     if (!rst_n) begin
       state     <= SEARCH;
       trim_en   <= 1'b0;
       thr_code  <= 5'd0;
-      test_code <= ZERO;
-      trial     <= 3'd6;
+      search    <= 6'd32;
+      trial     <= 3'd5;
       wait_bits <= 2'd0;
-      first     <= 1'b1;
     end else begin
       case (state)
         SEARCH: begin
@@ -59,29 +58,29 @@ module trim_bench (
           wait_bits <= wait_bits - 2'd1;
           if (wait_bits == 2'd1) state <= FLIP;
         end
+        // the first trial is at zero current; a one means the test current beats the threshold, so the
+        // trial bit is dropped
         FLIP: begin
-          // a one means the test current already beats the threshold, so the trial bit is dropped
-          if (first) begin
-            first     <= 1'b0;
-            test_code <= ZERO;
+          if (wait_bits == 2'd0) wait_bits <= 2'd3;
+          else if (trial == 3'd0) begin
+            search   <= 6'd32;
+            thr_code <= 5'd0;
+            state    <= LOW;
           end else begin
-            if (rx_data) test_code[trial] <= 1'b0;
-            if (trial == 3'd0) begin
-              test_code <= ZERO;
-              thr_code  <= 5'd16;
-              state     <= MID;
-            end else begin
-              test_code[trial - 3'd1] <= 1'b1;
-              trial <= trial - 3'd1;
-            end
+            if (rx_data) search[trial] <= 1'b0;
+            search[trial - 3'd1] <= 1'b1;
+            trial <= trial - 3'd1;
+            // the mid code reaches the DAC on the BITCLK after the last trial
+            if (trial == 3'd1) thr_code <= 5'd16;
           end
         end
-        MID:     begin thr_code <= 5'd0;  state <= LOW;  end
         LOW:     begin thr_code <= 5'd31; state <= HIGH; end
         HIGH:    state <= IDLE;
         default: ;
       endcase
     end
+
+  wire [6:0] test_code = BASE + {1'b0, search};
 
   trim_sar dut (
     .bitclk(bitclk), .dump(dump), .rst_n(rst_n), .trim_en(trim_en), .rx_data(rx_data), .thr_code(thr_code),

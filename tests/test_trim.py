@@ -24,10 +24,10 @@ def bench_records(trip=0.0004, trim_code=20, step=0.002, offset=0.0031):
     records.append(record(level(trim_code), trim_code))
     records.append(record(level(trim_code), trim_code))
     records.append(record(level(trim_code), trim_code))
-    for test in (64, 96, 80, 72, 68, 70, 71):
+    for test in (64, 80, 72, 68, 70, 71):
         v = level(null) + (test - TEST_ZERO) * 4e-5
         records.append(record(v, null, test, int(v > trip)))
-    for code in (null, 16, 0, 31):
+    for code in (16, 0, 31):
         records.append(record(level(code), code))
     return records, level
 
@@ -91,6 +91,6 @@ def test_code_moving_during_flip_fails():
 
 def test_rounding_left_on_fails():
     records, _ = bench_records()
-    records[DONE_BIT + trim.NULL]["round"] = 1
+    records[DONE_BIT + trim.MID]["round"] = 1
     with pytest.raises(BenchError):
         thresholds(records, DONE_BIT, trim_code=20)
