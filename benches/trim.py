@@ -151,13 +151,26 @@ def control(stop_ns):
 
 
 def simulate(env, netlist=None, stop_ns=STOP_NS, folder=None):
-    """Runs the trim deck on the given netlist (the corner's own by default) and returns its table."""
+    """Runs the trim deck on the given netlist (the corner's own by default) and returns its table.
+
+    The trapezoidal method takes about a quarter fewer timepoints than gear here and gave the same bit
+    readings within 0.02 mV at tt; a run it cannot finish is repeated with gear.
+    """
     folder = pathlib.Path(folder or env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
+    try:
+        return run_deck(env, netlist, stop_ns, folder, "trap")
+    except BenchError as error:
+        print(f"trapezoidal run failed ({error}), repeated with gear")
+        return run_deck(env, netlist, stop_ns, folder, "gear")
+
+
+def run_deck(env, netlist, stop_ns, folder, method):
     logic = logic_link(folder, "trim_bench")
     deck = "\n".join([
         "trim: product search and threshold measurement",
         f".include {env['SIGNOFF_HEADER']}",
+        f".option method={method}",
         f".include {netlist or env['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'spice' / 'core.spice'}",
         f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic}\"] delay=50p",
