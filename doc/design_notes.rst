@@ -3,6 +3,34 @@ Design notes
 
 Each entry is a design failure met while building the receiver, with its cause and the fix now in the design.
 
+Chopped reference window
+------------------------
+
+These notes come from the revision that chops the OTA in window A, nulls the squarer after every reset,
+self-times DUMP and counts the level plan in threshold steps.
+
+- **DUMP from kit delay cells.** Six sg13g2_dlygate4sd3_1 in a chain gave a DUMP of 2.1 ns (phase bench, tt),
+  about 0.35 ns a cell, so 19 cells would be needed for 6.5 ns. Two starved inverters, each loading a 41 fF
+  cap_cmim through a 0.3/4 um NMOS, now set the length: 6.4 ns at tt and 3.7 to 11.2 ns over the corners in
+  a stage test, 5.9 ns in the phase bench at tt.
+- **DUMP swallowed at slow.** The first starved stages had starved PMOS too, so the chain recovered in 26 ns at
+  tt and 43 ns at slow_hot (stage test). The next decision comes 31 ns after the previous DUMP ends, and a
+  chain that has not recovered leaves the next DUMP out. The PMOS of each stage is now a plain 1/0.13 um device,
+  and the chain recovers within 1 ns at every corner.
+- **Window match with the hold gate.** Window B passes a three-input gate for the hold of the squarer null and
+  window A a two-input one, which made window A 57 ps longer (phase bench, tt). Both windows now pass a
+  sg13g2_nor3_1, and the mismatch is 0.6 ps.
+- **Coarse time steps in the phase bench.** With a 0.5 ns step limit ngspice stepped 0.2 ns across the DUMP and
+  CHOP edges and read the chopper 0.05 ns after DUMP. The phase bench now limits the step to 0.1 ns and reads
+  0.54 ns.
+- **A decision flag from a flop.** The first self-timed comparator set a dfrbp flop on the decision. An SR latch
+  of two NOR gates cleared by STROBE does the same with 10 devices instead of 34, which matters in the trim
+  bench's 30 samples.
+- **Threshold DAC steps half their size.** With 0.12 uA sources the DAC's code step read 1.46 mV where 2.7 mV
+  was expected, and the trim bench's test current likewise read 60% of its value (trim bench, tt, first
+  receiver's OTA). With an ideal amplifier in place of that OTA both read within 2% of their value, so the loss
+  was the OTA's 44 to 49 dB of gain, which the 60 dB OTA removes.
+
 LNA
 ---
 

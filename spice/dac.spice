@@ -2,8 +2,8 @@
 
 * REFERENCE
 xn0 ib ib vss vss sg13_lv_nmos w=20u l=2u ng=20 $ 1 uA a finger from the 20 uA of ib
-xn1 pref ib vss vss sg13_lv_nmos w=4u l=2u ng=4 $ 4 uA into the PMOS diode
-xp0 pref pref vdd vdd sg13_lv_pmos w=40u l=4u ng=40 $ 40 unit fingers, 0.1 uA each
+xn1 pref ib vss vss sg13_lv_nmos w=4u l=2u ng=4 $ about 4.9 uA into the PMOS diode at its drain voltage
+xp0 pref pref vdd vdd sg13_lv_pmos w=45u l=4u ng=45 $ 45 unit fingers share the copy, about 0.11 uA each
 
 * CONTROL
 * In window B a bit's source flows into sumn when its code bit is high and into the spill node otherwise.
@@ -23,7 +23,7 @@ xrs round_on_n win_b round vdd vss sg13g2_nand2_1
 xri round_on round_on_n vdd vss sg13g2_inv_1
 
 * SOURCES AND STEERING
-* One 1/4 um finger carries 0.1 uA, a code step of 2 mV on 0.3 pF over the 6 ns window. The bits differ in
+* One 1/4 um finger carries about 0.11 uA, a code step of 2 mV on 0.3 pF over the 6 ns window. The bits differ in
 * finger count only. Every destination sits near VCM, so a source node does not swing when its switch moves.
 xs0 c0 pref vdd vdd sg13_lv_pmos w=1u l=4u ng=1 $ 1 unit finger
 xw0n c0 d0_on_n sumn vdd sg13_lv_pmos w=0.15u l=0.13u $ to sumn
@@ -51,7 +51,7 @@ xwrs cr round_on spill vdd sg13_lv_pmos w=0.15u l=0.13u $ to spill
 
 * SPILL NODE
 * held near VCM so that a source node keeps its voltage when its current moves between spill and a summing node
-xspill spill spill vss vss sg13_lv_nmos w=1u l=4u $ about 0.65 V at the 4.8 uA of all sources
+xspill spill spill vss vss sg13_lv_nmos w=0.5u l=8u $ near the summing nodes' 0.67 V at the 5 uA of all sources
 xcspill spill vss cap_cmim w=20u l=20u $ 0.6 pF holds the spill node through window B
 
 * WIRE LOADS
