@@ -39,8 +39,16 @@ xout rx_data data vdd vss sg13g2_buf_2
 xdone done_raw set_n reset_n vdd vss sg13g2_nand2_1
 xdonebuf done done_raw vdd vss sg13g2_buf_1
 xstrobeinv strobe_n strobe vdd vss sg13g2_inv_1
-xdecset decided_n done_raw decided vdd vss sg13g2_nor2_1
+xdecset decided_n done_raw late decided vdd vss sg13g2_nor3_1
 xdecrst decided strobe_n decided_n vdd vss sg13g2_nor2_1
+
+* DECISION TIMEOUT
+* An input that leaves the latch balanced would hold off DUMP for as long as it stays metastable. The flag
+* is also set one starved stage (about 3 ns at tt) after STROBE rises, so DUMP always follows a strobe.
+xlatep late_a strobe vdd vdd sg13_lv_pmos w=1u l=0.13u $ quick recovery while STROBE is low
+xlaten late_a strobe vss vss sg13_lv_nmos w=0.3u l=4u $ starved, as a DUMP stage
+xlatec late_a vss cap_cmim w=5.2u l=5.2u $ as a DUMP stage
+xlatei late late_a vdd vss sg13g2_inv_1
 
 * SELF-TIMED RESET
 * The precharge kicks the input devices' drains by a full swing, which couples into the integrator outputs.
