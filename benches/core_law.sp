@@ -11,11 +11,20 @@ vrst rst_drive 0 pwl(0 0 13n 0 13.1n {vdd})
 rrst rst_drive rst_n 1k
 
 * DRIVE
-* bursts of peak differential amplitude v(drive), through about the LNA's output resistance
-edrivep inp_drive 0 drive 0 0.5
-edriven inn_drive 0 drive 0 -0.5
+* bursts through about the LNA's output resistance; gcal is set from an ac run so that v(drive) is the peak
+* differential amplitude at the squarer's pins, whose input capacitance the resistance would otherwise halve
+.param gcal=1
+edrivep inp_source 0 drive 0 {0.5*gcal}
+edriven inn_source 0 drive 0 {-0.5*gcal}
+vcalp inp_drive inp_source dc 0 ac 0.5
+vcaln inn_drive inn_source dc 0 ac 0.5 180
 rdrivep inp_drive inp 300
 rdriven inn_drive inn 300
+
+* BALANCE
+* 2 nA into sump tips the comparator off an exactly balanced input, which a circuit without mismatch gives
+* in every empty bit and which ngspice cannot resolve; it adds about 0.3 mV to every reading alike.
+ibalance vdd sump dc 2n
 
 * BLOCKS
 xbias ibias ib_lna ib_sq ib_int ib_dac vcm vdd 0 bias
@@ -26,6 +35,12 @@ xphase clk rst_n 0 dump win_a win_b chop strobe bitclk rst_sync vdd 0 phase
 
 
 .control
+* CALIBRATION
+ac lin 1 4.5g 4.5g
+let gscale = 1/abs(v(inp) - v(inn))
+print gscale
+alterparam gcal = $&gscale
+reset
 set wr_vecnames
 set wr_singlescale
 save bitclk strobe rst_sync outp outn vcm xcore.sqp xcore.sqn sump sumn xcore.xint.xnet.rp xcore.xint.xnet.rn
@@ -34,9 +49,9 @@ tran 0.2n 777n 0 1n
 meas tran vcm_v find v(vcm) at=80n
 let squarer_cm_err = 1e3*((v(xcore.sqp)+v(xcore.sqn))/2-v(vcm))
 meas tran squarer_cm_err_mv find squarer_cm_err at=80n
-let r_in_diff = 1e6*(v(xcore.xint.xnet.rp)-v(xcore.xint.xnet.rn))/5k
+let r_in_diff = 1e6*(v(xcore.xint.xnet.rp)-v(xcore.xint.xnet.rn))/2.5k
 meas tran r_in_ua find r_in_diff at=80n
-let r_in_cm = 1e6*((v(xcore.sqp)+v(xcore.sqn))/2-(v(sump)+v(sumn))/2)/5k
+let r_in_cm = 1e6*((v(xcore.sqp)+v(xcore.sqn))/2-(v(sump)+v(sumn))/2)/2.5k
 meas tran r_in_cm_ua find r_in_cm at=80n
 let cmp_p = v(outp)
 let cmp_n = v(outn)

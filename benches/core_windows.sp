@@ -24,6 +24,11 @@ xb1 sq1 0 vdd 0 sg13g2_buf_1
 xb0 sq0 0 vdd 0 sg13g2_buf_1
 xbr sqr 0 vdd 0 sg13g2_buf_1
 
+* BALANCE
+* 2 nA into sump tips the comparator off an exactly balanced input, which a circuit without mismatch gives
+* in every empty bit and which ngspice cannot resolve; it adds about 0.3 mV to every reading alike.
+ibalance vdd sump dc 2n
+
 * BLOCKS
 xbias ibias ib_lna ib_sq ib_int ib_dac vcm vdd 0 bias
 rtermp inp 0 200

@@ -9,7 +9,8 @@ vclk clk_drive 0 pulse({vdd} 0 2n 80p 80p 5.92n 25n)
 rclk clk_drive clk 50
 vrst rst_drive 0 pwl(0 0 13n 0 13.1n {vdd})
 rrst rst_drive rst_n 1k
-vround round_drive 0 0
+* the rounding unit stays on, so no code leaves the comparator exactly balanced; it shifts every level alike
+vround round_drive 0 {vdd}
 
 * BLOCKS
 * the squarer input is terminated, so only the DAC moves the output; the squarer also sets vcm

@@ -57,8 +57,12 @@ vstrobe strobe 0 0
 * stepping finish and moves nothing measured here (C_f alone is 53 Gohm at 10 Hz).
 .option rshunt=1e12
 
-* The comparators' output latches hold either state at the operating point; one is chosen for them.
+* The comparators' output latches hold either state at the operating point, and the OTA has a state with
+* its outputs at a rail; the operating point is started from the intended one.
 .nodeset v(xcmp.data)=0 v(xcmp.data_n)={vdd} v(xcmp_brk.data)=0 v(xcmp_brk.data_n)={vdd}
+.nodeset v(xcmp.outp)={vdd} v(xcmp.outn)={vdd} v(xcmp_brk.outp)={vdd} v(xcmp_brk.outn)={vdd}
+.nodeset v(outp)=0.65 v(outn)=0.65 v(sump)=0.65 v(sumn)=0.65 v(otap)=0.65 v(otan)=0.65
+.nodeset v(bsump)=0.65 v(bsumn)=0.65 v(coutp)=0.65 v(coutn)=0.65
 
 .control
 
