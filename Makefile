@@ -4,10 +4,11 @@ CONFIG  ?= signoff/buglerx.toml
 CORNER  ?= tt
 BENCH   ?= rx_weak
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LOGIC   := build/logic/rx_logic.vvp build/logic/trim_bench.vvp
 RTL     := rtl/trim_sar.sv
 
-.PHONY: all logic stimulus sim bench pytest signoff test clean crossings
+.PHONY: all logic stimulus layout layout-plot sim bench pytest signoff test clean crossings
 
 all: logic
 
@@ -21,6 +22,19 @@ logic: $(LOGIC)
 # PULSE AND CODE SOURCES (committed; regenerate after a change of benches/patterns.py)
 stimulus:
 	$(PYTHON) -m benches.stimulus
+
+# DRAWN CORE
+# Rebuilt every time, so a changed script never leaves an old GDS behind. The drawn core loses the
+# estimated wire loads (cparasitic) of its schematics, so LVS compares against a copy without them.
+CORE_SCHEMATICS := spice/core.spice spice/squarer.spice spice/integrator.spice
+
+layout:
+	@mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/core.py
+	sed '/ cparasitic /d' $(CORE_SCHEMATICS) > build/layout/core.spice
+
+layout-plot: layout
+	klayout -zz -r layout/plot.py
 
 # WHOLE RECEIVER AT ONE CORNER
 sim: logic
@@ -36,7 +50,7 @@ bench: logic
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 

@@ -9,43 +9,50 @@ xnet inp inn outp outn sump sumn ota_inp ota_inn ota_outp ota_outn win_a win_b d
 * BIAS
 xmref ib ib vss vss sg13_lv_nmos w=8u l=1u ng=2 $ NMOS unit, 20 uA at low overdrive
 xmbp vbp ib vss vss sg13_lv_nmos w=8u l=1u ng=2 $ one unit into the PMOS reference
-xmpd vbp vbp vdd vdd sg13_lv_pmos w=6u l=0.3u ng=2 $ PMOS unit, 3 um fingers like the fold sources
-xmbnc vbnc vbp vdd vdd sg13_lv_pmos w=6u l=0.3u ng=2 $ one unit into the NMOS cascode bias
+xmpd vbp vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 $ PMOS unit, 3 um fingers like the fold sources
+xmbnc vbnc vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 $ one unit into the NMOS cascode bias
 xmdnc vbnc vbnc vss vss sg13_lv_nmos w=0.6u l=0.5u $ narrow, leaves about 0.2 V across the sinks
 xmbpc vbpc ib vss vss sg13_lv_nmos w=8u l=1u ng=2 $ one unit into the PMOS cascode bias
 xmdpc vbpc vbpc vdd vdd sg13_lv_pmos w=0.8u l=0.4u $ narrow, leaves about 0.25 V across the fold sources
 
 * INPUT PAIR
-xm1 foldn inp tail vss sg13_lv_nmos w=48u l=0.5u ng=8 $ long channel, low threshold keeps the tail saturated at vcm
-xm2 foldp inn tail vss sg13_lv_nmos w=48u l=0.5u ng=8 $ long channel, low threshold keeps the tail saturated at vcm
-xmtail tail ib vss vss sg13_lv_nmos w=240u l=1u ng=60 $ 30 units, 0.6 mA
+xm1 foldn inp tail vss sg13_lv_nmos w=64u l=0.5u ng=16 $ long channel, low threshold keeps the tail saturated at vcm
+xm2 foldp inn tail vss sg13_lv_nmos w=64u l=0.5u ng=16 $ long channel, low threshold keeps the tail saturated at vcm
+xmtail tail ib vss vss sg13_lv_nmos w=120u l=1u ng=30 $ 15 units, 0.3 mA
 
 * FOLDED CASCODE
-xmsn foldn vbp vdd vdd sg13_lv_pmos w=96u l=0.3u ng=32 $ 16 units, fixed part of the fold current
-xmsp foldp vbp vdd vdd sg13_lv_pmos w=96u l=0.3u ng=32 $ 16 units, fixed part of the fold current
-xmtn foldn cmfb_in vdd vdd sg13_lv_pmos w=48u l=0.3u ng=16 $ 8 units, CMFB part, covers the corner spread
-xmtp foldp cmfb_in vdd vdd sg13_lv_pmos w=48u l=0.3u ng=16 $ 8 units, CMFB part, covers the corner spread
-xmcn outn vbpc foldn vdd sg13_lv_pmos w=64u l=0.4u ng=16 $ wide for output swing at 1.08 V
-xmcp outp vbpc foldp vdd sg13_lv_pmos w=64u l=0.4u ng=16 $ wide for output swing at 1.08 V
-xmncn outn vbnc botn vss sg13_lv_nmos w=24u l=0.5u ng=6 $ 0.5 um for output resistance
-xmncp outp vbnc botp vss sg13_lv_nmos w=24u l=0.5u ng=6 $ 0.5 um for output resistance
-xmkn botn ib vss vss sg13_lv_nmos w=88u l=1u ng=22 $ 11 units, 0.22 mA
-xmkp botp ib vss vss sg13_lv_nmos w=88u l=1u ng=22 $ 11 units, 0.22 mA
+xmsn foldn vbp vdd vdd sg13_lv_pmos w=18u l=0.5u ng=6 $ 3 units, half the sink current so the OTA cannot latch with its inputs low
+xmsp foldp vbp vdd vdd sg13_lv_pmos w=18u l=0.5u ng=6 $ 3 units, half the sink current so the OTA cannot latch with its inputs low
+xmtn foldn cmfb_in vdd vdd sg13_lv_pmos w=30u l=0.3u ng=10 $ CMFB part, 10 fingers over 3 in the CMFB diode, dense for a fast control node
+xmtp foldp cmfb_in vdd vdd sg13_lv_pmos w=30u l=0.3u ng=10 $ CMFB part, 10 fingers over 3 in the CMFB diode, dense for a fast control node
+xmcn firstn vbpc foldn vdd sg13_lv_pmos w=36u l=0.3u ng=12 $ short, keeps the fold pole high
+xmcp firstp vbpc foldp vdd sg13_lv_pmos w=36u l=0.3u ng=12 $ short, keeps the fold pole high
+xmncn firstn vbnc botn vss sg13_lv_nmos w=24u l=0.5u ng=6 $ 0.5 um for output resistance
+xmncp firstp vbnc botp vss sg13_lv_nmos w=24u l=0.5u ng=6 $ 0.5 um for output resistance
+xmkn botn ib vss vss sg13_lv_nmos w=48u l=1u ng=12 $ 6 units, 0.12 mA
+xmkp botp ib vss vss sg13_lv_nmos w=48u l=1u ng=12 $ 6 units, 0.12 mA
 
-* COMMON-MODE FEEDBACK
-xmc1 sense outp ctail1 vss sg13_lv_nmos w=24u l=2u ng=6 $ 2 um for a low threshold, linear over 175 mV
-xmc2 cmfb_out vcm ctail1 vss sg13_lv_nmos w=24u l=2u ng=6 $ matches xmc1
-xmc3 sense outn ctail2 vss sg13_lv_nmos w=24u l=2u ng=6 $ matches xmc1
-xmc4 cmfb_out vcm ctail2 vss sg13_lv_nmos w=24u l=2u ng=6 $ matches xmc1
-xmct1 ctail1 ib vss vss sg13_lv_nmos w=24u l=1u ng=6 $ 3 units
-xmct2 ctail2 ib vss vss sg13_lv_nmos w=24u l=1u ng=6 $ 3 units
-xmls sense sense vdd vdd sg13_lv_pmos w=18u l=0.3u ng=6 $ matches xmlr, so both halves of each pair see the same drain voltage
-xmlr cmfb_out cmfb_out vdd vdd sg13_lv_pmos w=18u l=0.3u ng=6 $ 3 units, small so the CMFB pole stays high
+* OUTPUT STAGE
+xmon outp firstn vdd vdd sg13_lv_pmos w=60u l=0.4u ng=20 $ PMOS for its output resistance at 0.3 V
+xmop outn firstp vdd vdd sg13_lv_pmos w=60u l=0.4u ng=20 $ PMOS for its output resistance at 0.3 V
+xmln outp ib vss vss sg13_lv_nmos w=80u l=1u ng=20 $ 10 units, 0.2 mA
+xmlp outn ib vss vss sg13_lv_nmos w=80u l=1u ng=20 $ 10 units, 0.2 mA
 
 * COMPENSATION
-xcgp outp vss cap_cmim w=12u l=12u $ 0.22 pF, common-mode and differential load
-xcgn outn vss cap_cmim w=12u l=12u $ 0.22 pF, common-mode and differential load
-xcd outp outn cap_cmim w=16u l=16u $ 0.38 pF, differential only, sets the phase margin
+xccn firstn zn cap_cmim w=36.5u l=36.5u $ 2 pF, sets the unity-gain frequency with the input pair
+xccp firstp zp cap_cmim w=36.5u l=36.5u $ 2 pF, sets the unity-gain frequency with the input pair
+xrzn zn outp vss rsil w=1u l=130u $ 900 ohm, puts the Miller zero near the output pole
+xrzp zp outn vss rsil w=1u l=130u $ 900 ohm, puts the Miller zero near the output pole
+
+* COMMON-MODE FEEDBACK
+xmc1 cmfb_out outp ctail1 vss sg13_lv_nmos w=24u l=2u ng=6 $ 2 um for a low threshold, linear over 175 mV
+xmc2 dummy vcm ctail1 vss sg13_lv_nmos w=24u l=2u ng=6 $ matches xmc1
+xmc3 cmfb_out outn ctail2 vss sg13_lv_nmos w=24u l=2u ng=6 $ matches xmc1
+xmc4 dummy vcm ctail2 vss sg13_lv_nmos w=24u l=2u ng=6 $ matches xmc1
+xmct1 ctail1 ib vss vss sg13_lv_nmos w=24u l=1u ng=6 $ 3 units
+xmct2 ctail2 ib vss vss sg13_lv_nmos w=24u l=1u ng=6 $ 3 units
+xmld dummy dummy vdd vdd sg13_lv_pmos w=9u l=0.3u ng=3 $ matches xmlr, so both halves of each pair see the same drain voltage
+xmlr cmfb_out cmfb_out vdd vdd sg13_lv_pmos w=9u l=0.3u ng=3 $ 3 fingers at 60 uA, the fold CMFB parts copy it
 .ends integrator_ota
 
 .subckt integrator_tgate a b on on_n vdd vss
