@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LOGIC   := build/logic/rx_logic.vvp build/logic/trim_bench.vvp
 RTL     := rtl/trim_sar.sv
 
-.PHONY: all logic stimulus layout layout-plot sim bench pytest signoff test clean crossings
+.PHONY: all logic stimulus layout layout-plot sim bench pytest signoff test clean crossings drift
 
 all: logic
 
@@ -67,5 +67,10 @@ CROSSINGS := cross_slow_cold_high cross_fast_hot_low cross_fast_mos_slow_passive
 CROSS_BENCHES := lna squarer ota_loop phase core_windows
 crossings: logic
 	@for corner in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do \
-	  echo "== $$bench $$corner"; signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	  echo "== $$bench $$corner"; signoff sim benches/offline.toml $$bench --corner $$corner --samples 0 \
 	  | grep -E '^(row|$$bench)'; done; done
+
+# DRIFT RUNS
+# Ten mismatch samples trimmed at 27 C and 1.2 V, each decoded at -40 and 85 C at both supply limits, outside CI.
+drift: logic
+	signoff sim benches/offline.toml drift --corner tt --samples 10
