@@ -28,8 +28,44 @@ self-times DUMP and counts the level plan in threshold steps.
   bench's 30 samples.
 - **Threshold DAC steps half their size.** With 0.12 uA sources the DAC's code step read 1.46 mV where 2.7 mV
   was expected, and the trim bench's test current likewise read 60% of its value (trim bench, tt, first
-  receiver's OTA). With an ideal amplifier in place of that OTA both read within 2% of their value, so the loss
-  was the OTA's 44 to 49 dB of gain, which the 60 dB OTA removes.
+  receiver's OTA). With an ideal amplifier in place of that OTA both read within 2% of their value, so the
+  loss is the OTA's finite gain and bandwidth at the summing nodes (see the two-stage OTA below).
+
+- **OTA gain against bandwidth.** A single folded-cascode stage cannot hold 60 dB here: at 1.08 V with VCM
+  near 0.66 V the two stacked PMOS keep about 0.29 V at +0.125 V a side, and NMOS gm/gds is only 25 to 45 even
+  at long L (device sweeps, tt and slow). The OTA became a folded-cascode first stage with a PMOS
+  common-source second stage and Miller compensation (Cc 2 pF, Rz 900 ohm), which gave A0 of 71 dB at tt and
+  66.5 dB at slow_hot over +-0.25 V (ota_loop). Its loop crossover with the window open fell from 152 to
+  47 MHz, so the summing nodes are a poor virtual ground: a third of the squarer's swing appears on them,
+  the DAC's code step reads 1.04 mV where 2.1 mV was drawn (trim bench, tt), a fixed current reads 18.5% less
+  in window B than in window A (core_windows, tt), and core_law reads 3.7 dB of law error at tt (below).
+  Putting the first receiver's single-stage OTA back behind the same choppers gave 11.6% and 0.88 dB
+  (uncalibrated drive) but only 40 to 45 dB of gain, so neither meets every row. The two-stage OTA is kept,
+  because the drawn core holds it. The open items are listed in signoff/pending.
+- **Two-stage OTA, common-mode latch.** The operating point settled with both outputs and inputs at 0 V: the
+  fixed part of the fold current held the first stage high and the second stage off. The fixed fold part is
+  now 3 units against 6 of the first-stage sink, the rest coming from the CMFB part.
+- **Two-stage OTA, margins.** The Miller loop had 30 degrees with its output pole near 460 MHz; Cc 1.5 to 2 pF
+  and Rz 500 to 900 ohm gave 66 degrees at tt. The CMFB diode drove 0.45 pF of fold gates (47 degrees);
+  shorter CMFB devices gave 59.9 degrees at tt, still 0.1 degree short.
+- **No operating point at the cold corners.** ota_loop finds no operating point at slow_cold and fast_cold
+  with the comparators as load, while each part alone converges. Node sets on the comparators' latches and
+  the integrator's nodes did not help at slow_cold. Open.
+- **Exactly balanced comparator.** A bench without mismatch gives the comparator exactly zero input in every
+  empty bit once the two windows cancel, and ngspice then stops with a time step too small while the latch
+  stays balanced (core_windows and dac, tt). Such benches add 2 nA into one summing node, or keep the DAC's
+  rounding unit on, which moves every reading alike. The comparator also got a decision timeout, so that a
+  balanced input in silicon cannot hold off DUMP.
+- **Square law above 32 mV.** With the drive calibrated at the squarer's pins, core_law reads each step of
+  amplitude within 0.6 dB of square law up to 50 mV, and the 80 mV burst 2.1 times too high (tt). The squarer
+  alone, loaded by 2.5 kohm into a held VCM, follows square law within 0.02 dB to 80 mV (squarer bench, tt),
+  so the excess comes from the integrator's input at large swings. Not found yet.
+- **Layout, for the drawn core.** The PCell PMOS marks its bulk pin on the substrate layer over a source or
+  drain, which Magic reads as a substrate tie, so every PMOS is flattened and that marker removed. Signal
+  nets routed through the trunk fields took 50 to 80 fF and cut the squarer's gain by four; the coupling
+  capacitors now sit beside the pair and the quad. R_in beside the window lines took 14 fF each and gave a
+  44 mV baseline; the switches now face away from them. The rest were rule fixes (contact overhang, minimum
+  metal area, the 5 nm grid, latch-up tap distance).
 
 LNA
 ---
