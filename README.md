@@ -6,19 +6,22 @@ noise-cancelling balun LNA drives a Gilbert-cell squarer, an integrate-and-dump 
 energy in a short window, and a StrongARM comparator decides each bit against a threshold that a 5-bit
 current DAC sets as a charge. A small SystemVerilog block searches the threshold code that nulls the receiver
 and adds a fixed step of three codes. Every bit has two equal windows cut from CLK: window A integrates with
-the summing nodes crossed and window B straight, so the squarer's offset and its drift cancel, and the DAC acts
-in window B only.
+the summing nodes crossed and the OTA chopped, window B straight, so the squarer's offset, the OTA's offset and
+their drift cancel, and the DAC acts in window B only. After every reset the logic nulls the squarer's own
+offset with a 6-bit trim of its bleed current, on window A alone, before it searches the threshold. DUMP is
+self-timed from the comparator's decision and ends well before the next window A.
 
 ```
  antenna model (bench)   |<------------------------- buglerx macro -------------------------->|
  EMF -- 75R -- L -- C ---+-- RF_IN --[lna]==[squarer]==[integrator]==[comparator]-- RX_DATA
-                          pad + ESD      balun     Gilbert    crossing, OTA, CMFB  StrongARM, SR latch
-                                                       ^          ^ WIN_A, WIN_B    ^ STROBE    | DUMP
-                                         [dac] =======+ (window B)                 |
-                                         5 bits + rounding unit      [phase] <-- CLK 40 MHz, RST_N
-                                                ^                      | BITCLK, WIN_A, WIN_B, STROBE
- IBIAS --[bias]-- every block, VCM       [trim_sar] <-- TRIM_EN, THR_CODE, RX_DATA, BITCLK
-                                             --> TRIM_CODE, TRIM_DONE, TRIM_RANGE
+                          pad + ESD      balun  Gilbert, 6-bit  crossing, choppers, StrongARM, NAND latch,
+                                                 bleed trim    OTA, CMFB          self-timed DUMP
+                                                       ^          ^ WIN_A, WIN_B, CHOP  ^ STROBE  | DUMP
+                                         [dac] =======+ (window B)                      |         |
+                                         5 bits + rounding unit      [phase] <-- CLK 40 MHz, RST_N, DUMP
+                                                ^                      | BITCLK, WIN_A, WIN_B, CHOP, STROBE
+ IBIAS --[bias]-- every block, VCM       [trim_sar] <-- TRIM_EN, THR_CODE, RX_DATA, BITCLK, DUMP
+                                             --> TRIM_CODE, TRIM_DONE, TRIM_RANGE, squarer code, window B hold
 ```
 
 ## Results
@@ -52,9 +55,11 @@ python3 -m pip install numpy pytest
 make test
 ```
 
-`make test` runs the unit tests of the measurement code and then `signoff run` on every configuration in
-signoff/. `make sim` runs the whole receiver at tt and prints the decoded bits, the errors and the supply
-power. `make bench BENCH=core_law CORNER=slow_hot` runs one bench at one corner.
+`make test` runs the unit tests of the measurement code, draws the core (`make layout`) and then runs
+`signoff run` on every configuration in signoff/: buglerx.toml for the receiver and core.toml for the drawn
+core. `make sim` runs the whole receiver at tt and prints the decoded bits, the errors and the supply power.
+`make bench BENCH=core_law CORNER=slow_hot` runs one bench at one corner. `make drift` and `make crossings`
+run the drift samples and the crossing runs of benches/offline.toml, which are too long for CI.
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45, Icarus Verilog
 and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS
@@ -86,8 +91,9 @@ window B and reads RX_DATA on BITCLK.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block: lna, squarer, integrator, comparator, dac, phase, bias; core and rx above them |
+| layout/ | core.py, which draws the core with the kit's PCells, and plot.py for its picture |
 | rtl/ | trim_sar.sv, the trim search |
 | benches/ | ngspice decks, the trim command bench, their measurement code and the pulse sources |
-| signoff/ | buglerx.toml, the locked limits and the pending list |
-| tests/ | unit tests of the measurement code |
-| doc/ | design review, design notes |
+| signoff/ | buglerx.toml and core.toml, the locked limits of each, and the pending list |
+| tests/ | unit tests of the measurement code; tests/faults holds the planted faults |
+| doc/ | design review, design notes, img/ with the core's layout |
