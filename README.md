@@ -26,27 +26,28 @@ self-timed from the comparator's decision and ends well before the next window A
 
 ## Results
 
-All figures are from schematic simulation (no block is drawn yet): the tt column from `signoff sim` runs, the
-worst-corner column from one whole `signoff run` on a clean clone, both on 2026-12-21. That run ended SIGNOFF
-OPEN after 50 minutes on 8 cores. The pending list, signoff/pending,
-holds every row that is not met yet.
+This revision chops the OTA, nulls the squarer and self-times DUMP, and it is not finished: several rows that
+the first receiver met are missed now, mostly because the integrator's OTA is too slow for the integrator it
+sits in (doc/design_notes.rst). The figures are from one whole `.ci/run` on a clean clone on 2026-12-22,
+schematic unless the row says extracted. signoff/pending holds every row that is not met, with its reason.
 
 | Row | Limit | tt | Worst corner | Run |
 |---|---|---|---|---|
-| decode_20mv | 0 errors | 0 errors, one margin 3.5 mV, zero margin 2.4 mV, trim code 18 | tt only | rx_weak, tt |
-| decode_mixed | 0 errors | 0 errors | 0 errors at slow_hot, fast_cold, fast_hot; no operating point at slow_cold (pending) | rx_mixed, all corners |
-| supply_power | at most 18 mW | 8.57 mW | tt only | rx_weak, tt |
-| square_law | at most 1.5 dB | 0.04 dB | 0.10 dB (fast_hot) | core_law, all corners |
-| lna_s11 | at most -8 dB | -8.91 dB | -8.22 dB (slow_hot) | lna, all corners |
-| lna_nf | at most 5 dB | 4.32 dB | 4.79 dB (fast_hot) | lna, all corners |
-| pm_ota | at least 60 deg | 71.9 deg | 64.5 deg (slow_cold) | ota_loop, all corners |
-| pm_cmfb | at least 60 deg | 73.8 deg | 66.5 deg (fast_cold) | ota_loop, all corners |
-| dac_step | at most 2.5 mV | 2.42 mV | 3.40 mV (fast_hot), open | dac, all corners |
-| threshold_error | at most 1.5 mV, 30 samples | 0.95 mV without mismatch | 4.53 mV, 5 of 23 samples over, 7 without an operating point; open | trim, tt, 30 samples |
+| decode_20mv | 0 errors | 0 errors, margins 4.0 and 3.2 mV | tt only | rx_weak, tt, schematic |
+| decode_mixed | 0 errors | 4 errors (zeros after a 400 mV one) | 4 errors at fast_hot, 0 at slow_hot, no operating point at slow_cold and fast_cold | rx_mixed, all corners, schematic |
+| supply_power | at most 18 mW | 9.75 mW | tt only | rx_weak, tt, schematic |
+| square_law | at most 1.5 dB | 3.70 dB | 8.84 dB (fast_cold), no operating point at slow_cold | core_law, all corners, schematic |
+| square_law, drawn | at most 1.5 dB | CORE_TT | CORE_WORST | core_law on core alone, extracted |
+| lna_s11 | at most -8 dB | -9.08 dB | -8.58 dB (slow_hot) | lna, all corners, schematic |
+| lna_nf | at most 5 dB | 4.24 dB | 4.72 dB (fast_hot) | lna, all corners, schematic |
+| pm_ota | at least 60 deg | 66.3 deg | 41.5 deg (slow_cold), no operating point at fast_cold | ota_loop, all corners, schematic |
+| pm_cmfb | at least 60 deg | 59.2 deg | 52.8 deg (fast_hot), no operating point at fast_cold | ota_loop, all corners, schematic |
+| dac_step | at most 2.5 mV | 1.28 mV | 1.51 mV (slow_hot), no figure at slow_cold and fast_cold | dac, all corners, schematic |
+| threshold_error | at most 1.5 mV, 30 samples | TRIM_TT | TRIM_WORST | trim, tt, 30 samples, schematic |
 
-The weak 20 mV one integrates to about 4.2 mV at the comparator, far below the 30 mV of the first level plan,
-so the threshold step of three codes is set by a DAC LSB of about 0.9 mV. doc/design_notes.rst has the reasons
-and the open items.
+DAC steps read about half their drawn 2.1 mV, because the summing nodes lose half of the DAC current, and the
+weak one reads about 7 mV at the comparator (rx_weak, tt), so the three-code threshold still sits between a
+weak one and a zero at tt.
 
 ## Set-up
 
