@@ -199,42 +199,43 @@ Open items seen in the first-cut runs
 CPU time
 --------
 
-Each figure is the user time of one ``signoff sim`` at tt on this machine, with two or three other simulations
-running beside it.
+Each figure is the wall time of each run of the whole ``.ci/run`` on a clean clone on 2026-12-22 (8 cores, every
+run on one core, so these are core-minutes), summed over its corners or samples. Runs that stopped early on a
+failed operating point count as they ran.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU time
-     - Runs in a whole sign-off
-   * - rx_weak
-     - 12.8 min
-     - 1 (tt)
-   * - rx_mixed
-     - about 13 min
-     - 5
-   * - trim (one sample)
-     - 6.6 min
-     - 30 (tt, mismatch)
-   * - dac
-     - 3.2 min
-     - 5
-   * - core_law
-     - 2.7 min
-     - 5
-   * - squarer
-     - 1.5 min
-     - 5
+     - Runs
+     - Core-minutes
+   * - trim
+     - 30 samples at tt
+     - 191.5 (6.4 a sample, four fell back to gear)
    * - ota_loop
-     - 0.4 min
      - 5
-   * - phase
-     - 0.4 min
+     - 80.4 (operating-point retries at the cold corners)
+   * - rx_mixed
      - 5
-   * - lna
-     - under 0.1 min
+     - 54.9 (two stopped at the operating point)
+   * - rx_weak
+     - 1
+     - 18.3
+   * - dac
      - 5
+     - 17.4
+   * - core_law
+     - 5
+     - 15.5
+   * - skew
+     - 1 (three searches)
+     - 10.1
+   * - squarer, phase, core_windows, comparator, lna
+     - 5 each
+     - 27.1 together
 
-The sum is about 350 CPU minutes, and the trim bench's 30 samples are 200 of them. One whole ``.ci/run`` on a
-clean clone took 52 minutes on 8 cores, 50 of them in the spec check, against the 30 minutes we aim at.
+The receiver's benches take about 415 core-minutes and the spec check 60 minutes of wall time, twice the
+200 core-minute budget, before the planted fault and the drawn core. The trim tester now spends one bit a
+trial (23 bits a sample against 35), the trapezoidal method takes about a quarter fewer timepoints, and the
+pulse sources are closed forms with a third fewer timepoints, but the 30 samples still cost 190 core-minutes.
+This stays open in signoff/pending.
