@@ -43,7 +43,7 @@ schematic unless the row says extracted. signoff/pending holds every row that is
 | pm_ota | at least 60 deg | 66.3 deg | 41.5 deg (slow_cold), no operating point at fast_cold | ota_loop, all corners, schematic |
 | pm_cmfb | at least 60 deg | 59.2 deg | 52.8 deg (fast_hot), no operating point at fast_cold | ota_loop, all corners, schematic |
 | dac_step | at most 2.5 mV | 1.28 mV | 1.51 mV (slow_hot), no figure at slow_cold and fast_cold | dac, all corners, schematic |
-| threshold_error | at most 1.5 mV, 30 samples | 0.03 mV without mismatch | 0.85 mV over 28 of 30 samples; samples 4 and 9 find no operating point | trim, tt, 30 samples, schematic |
+| threshold_error | at most 1.5 mV, 30 samples | 0.03 mV without mismatch (signoff sim, tt) | 0.85 mV over 28 of 30 samples; samples 4 and 9 find no operating point | trim, tt, 30 samples, schematic |
 
 DAC steps read about half their drawn 2.1 mV, because the summing nodes lose half of the DAC current, and the
 weak one reads about 7 mV at the comparator (rx_weak, tt), so the three-code threshold still sits between a
