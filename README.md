@@ -37,7 +37,7 @@ schematic unless the row says extracted. signoff/pending holds every row that is
 | decode_mixed | 0 errors | 4 errors (zeros after a 400 mV one) | 4 errors at fast_hot, 0 at slow_hot, no operating point at slow_cold and fast_cold | rx_mixed, all corners, schematic |
 | supply_power | at most 18 mW | 9.75 mW | tt only | rx_weak, tt, schematic |
 | square_law | at most 1.5 dB | 3.70 dB | 8.84 dB (fast_cold), no operating point at slow_cold | core_law, all corners, schematic |
-| square_law, drawn | at most 1.5 dB | CORE_TT | CORE_WORST | core_law on core alone, extracted |
+| square_law, drawn | at most 1.5 dB | no figure (the 8 mV burst reads 0.005 mV below its baseline) | 5.41 dB (slow_hot); 0.23 and 0.99 dB at the fast corners | core_law on core alone, extracted |
 | lna_s11 | at most -8 dB | -9.08 dB | -8.58 dB (slow_hot) | lna, all corners, schematic |
 | lna_nf | at most 5 dB | 4.24 dB | 4.72 dB (fast_hot) | lna, all corners, schematic |
 | pm_ota | at least 60 deg | 66.3 deg | 41.5 deg (slow_cold), no operating point at fast_cold | ota_loop, all corners, schematic |
