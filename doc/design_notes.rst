@@ -234,8 +234,9 @@ failed operating point count as they ran.
      - 5 each
      - 27.1 together
 
-The receiver's benches take about 415 core-minutes and the spec check 60 minutes of wall time, twice the
-200 core-minute budget, before the planted fault and the drawn core. The trim tester now spends one bit a
+The receiver's benches take about 415 core-minutes and its spec check 60 minutes of wall time. The drawn core's
+configuration (DRC, LVS, extraction and core_law on the extracted core at five corners) adds 11 minutes. The
+whole run took 72.9 minutes and 427 core-minutes, twice the 200 core-minute budget. The trim tester now spends one bit a
 trial (23 bits a sample against 35), the trapezoidal method takes about a quarter fewer timepoints, and the
 pulse sources are closed forms with a third fewer timepoints, but the 30 samples still cost 190 core-minutes.
 This stays open in signoff/pending.

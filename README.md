@@ -28,8 +28,8 @@ self-timed from the comparator's decision and ends well before the next window A
 
 This revision chops the OTA, nulls the squarer and self-times DUMP, and it is not finished: several rows that
 the first receiver met are missed now, mostly because the integrator's OTA is too slow for the integrator it
-sits in (doc/design_notes.rst). The figures are from one whole `.ci/run` on a clean clone on 2026-12-22,
-schematic unless the row says extracted. signoff/pending holds every row that is not met, with its reason.
+sits in (doc/design_notes.rst). The figures are from one whole `.ci/run` on a clean clone on 2026-12-22
+(72.9 minutes and 427 core-minutes on 8 cores), schematic unless the row says extracted. signoff/pending holds every row that is not met, with its reason.
 
 | Row | Limit | tt | Worst corner | Run |
 |---|---|---|---|---|
