@@ -8,7 +8,7 @@ import numpy as np
 
 from benches import patterns
 from benches.bits import strobe_samples
-from benches.trim import ROOT, check_log, environment, logic_link, word
+from benches.trim import ROOT, environment, logic_link, ngspice, word
 from benches.waves import BenchError, run, column, read_table, rising_edges, value_at
 
 TRIM_TEMP = 27
@@ -61,12 +61,7 @@ def deck(env, temp, stepped, logic, emf, stop_ns):
 
 def simulate(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "drift.sp").write_text(text)
-    with (folder / "drift.log").open("w") as log:
-        done = subprocess.run(["ngspice", "-b", "drift.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice failed, see {folder / 'drift.log'}")
-    check_log(folder / "drift.log")
+    ngspice(folder, "drift", text)
     return read_table(folder / "drift.txt")
 
 

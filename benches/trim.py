@@ -179,13 +179,18 @@ def run_deck(env, netlist, stop_ns, folder, method):
         ".end",
         "",
     ])
-    (folder / "trim.sp").write_text(deck)
-    with (folder / "trim.log").open("w") as log:
-        done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice failed, see {folder / 'trim.log'}")
-    check_log(folder / "trim.log")
+    ngspice(folder, "trim", deck)
     return read_table(folder / "trim.txt")
+
+
+def ngspice(folder, name, deck):
+    """Writes NAME.sp in the folder, runs it in batch mode, and fails on any error in NAME.log."""
+    (folder / f"{name}.sp").write_text(deck)
+    with (folder / f"{name}.log").open("w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice failed, see {folder / f'{name}.log'}")
+    check_log(folder / f"{name}.log")
 
 
 def search_result(table, vdd):
