@@ -11,8 +11,8 @@ self-times DUMP and counts the level plan in threshold steps.
 
 - **DUMP from kit delay cells.** Six sg13g2_dlygate4sd3_1 in a chain gave a DUMP of 2.1 ns (phase bench, tt),
   about 0.35 ns a cell, so 19 cells would be needed for 6.5 ns. Two starved inverters, each loading a 41 fF
-  cap_cmim through a 0.3/4 um NMOS, now set the length: 6.4 ns at tt and 3.7 to 11.2 ns over the corners in
-  a stage test, 5.9 ns in the phase bench at tt.
+  cap_cmim through a 0.3/4 um NMOS, now set the length: 6.6 ns at tt and 3.8 (fast_cold) to 11.6 ns (slow_hot)
+  in the phase bench of the whole run, which leaves 5.7 ns before window A at slow_hot.
 - **DUMP swallowed at slow.** The first starved stages had starved PMOS too, so the chain recovered in 26 ns at
   tt and 43 ns at slow_hot (stage test). The next decision comes 31 ns after the previous DUMP ends, and a
   chain that has not recovered leaves the next DUMP out. The PMOS of each stage is now a plain 1/0.13 um device,

@@ -58,7 +58,7 @@ xdeclate decided_late_n decided_late vdd vss sg13g2_inv_1
 xevaluate evaluate strobe decided_late_n vdd vss sg13g2_and2_1
 
 * SELF-TIMED DUMP
-* DUMP lasts the delay of two starved stages from the decision (6.6 ns at tt, 3.9 to 11.7 ns over the corners), and is held while the phase block is in reset so that
+* DUMP lasts the delay of two starved stages from the decision (6.6 ns at tt, 3.8 to 11.6 ns over the corners), and is held while the phase block is in reset so that
 * the summing nodes have a DC path at the operating point.
 xdumpp1 dump_a decided vdd vdd sg13_lv_pmos w=1u l=0.13u $ quick recovery, ready well before the next strobe
 xdumpn1 dump_a decided vss vss sg13_lv_nmos w=0.3u l=4u $ starved, about 3 ns into its capacitor at tt
