@@ -23,6 +23,16 @@ self-times DUMP and counts the level plan in threshold steps.
 - **Coarse time steps in the phase bench.** With a 0.5 ns step limit ngspice stepped 0.2 ns across the DUMP and
   CHOP edges and read the chopper 0.05 ns after DUMP. The phase bench now limits the step to 0.1 ns and reads
   0.54 ns.
+- **Phase bench read past its own run.** Shortening the phase bench to 215 ns left its window-length measure
+  on the third window B, at 227 ns, so in the whole run every phase row had no value and the planted chopper
+  fault had nothing to catch. The bench now measures the second window of each kind, and all four phase rows
+  are met at the five corners (signoff sim after the fix).
+- **Trapezoidal integration.** The trapezoidal method took about a quarter fewer timepoints than gear in the
+  trim bench with the same readings, but it stopped rx_weak at 1.5 us with a time step too small at the CLK
+  node, and 4 of the 30 trim samples of the whole run likewise. The rx decks keep gear, and the trim bench
+  repeats a failed trapezoidal run with gear; two samples still find no operating point with either.
+- **First bit after reset in the drawn core's bench.** The first bit after the held DUMP settles differently
+  and put slow_hot 4.1 to 5.5 dB out, so core_alone runs one bit that is not measured before the fit.
 - **A decision flag from a flop.** The first self-timed comparator set a dfrbp flop on the decision. An SR latch
   of two NOR gates cleared by STROBE does the same with 10 devices instead of 34, which matters in the trim
   bench's 30 samples.
