@@ -22,6 +22,8 @@ cinp inp 0 0.3p
 cinn inn 0 0.3p
 xcmp inp inn strobe rst_sync rx_data done dump vdd 0 comparator
 
+* a 0.1 mV decision is below the default tolerance of the latch nodes, and fast_cold then stops at the CLK edge
+.option reltol=1e-4
 .tran 0.02n 580n 0 0.1n
 .meas tran d0 find v(rx_data) at=125n
 .meas tran d1 find v(rx_data) at=175n
