@@ -112,6 +112,48 @@ Integrator
   sources. They are now L = 0.3 um, with 0.22 pF from each output to ground and 0.38 pF across the outputs.
 - **Window switch at slow_cold.** The transmission gate was about 1 kohm near 0.65 V, so its PMOS was widened
   to 40 um.
+- **Switch phase in the OTA loop.** The loop gain of the two-stage OTA, split node by node in the dump state,
+  shows the output chopper, the dump gate and the input chopper lagging 9, 6 and 17 degrees at 317 MHz at tt,
+  and 60 degrees together at 700 MHz. At slow_cold they lag 14, 9 and 38 degrees already at 100 MHz, because
+  every transmission gate near VCM is within tens of mV of both thresholds at 1.08 V and -40 C. Above the
+  R_in corner the summing node carries about 580 fF against the 300 fF of C_f (feedback factor -9.3 dB at tt),
+  so the dump loop of a Miller OTA crosses about three times higher than the window loop. A window crossover of
+  300 MHz would put the dump loop near 0.9 GHz, where the switches alone take 60 to 70 degrees. An input
+  chopper three times wider gained 4 degrees at tt and moved slow_cold from 16 to 26 degrees, so it was not kept.
+- **Cascode (Ahuja) compensation into the fold node.** Cc of 0.6 pF from each output to the PMOS cascode's
+  source, with a 0.6 mA output stage, left the dump loop unstable (-51 degrees at tt). The cascode node is not
+  low in impedance at these frequencies: 1.5 mS of cascode gm against Cc plus 0.25 pF of fold node puts its
+  pole near 280 MHz, under the 700 MHz unity-gain frequency the design aimed at.
+- **Miller with a strong output stage.** A 0.5 to 0.6 mA PMOS output stage (gm2 5.6 mS), Cc of 1.0 to 1.5 pF
+  and Rz of 500 to 700 ohm gave 61 degrees at 246 MHz in the dump state at tt and a window crossover of 63 MHz
+  (106 MHz at 50 degrees), against 36 MHz today. It was not kept. Over +-0.25 V its A0 fell to 55 to 58 dB at slow_hot and
+  fast_hot, since the first stage's output sits at VDD less the output device's Vsg, which put the PMOS cascode
+  in triode at fast_hot (0.17 V across it against 0.24 V of saturation). The dump loop also kept 41 to 51 degrees at fast_cold, and the clipped
+  recovery below got worse (16.7 against 9.6 mV at tt), because the first stage slews at its cascode current
+  over the larger Cc.
+- **Common-mode return ratio in the dump state.** With the dump closed the output common mode reaches the
+  input pair, and the tail's output conductance (165 uS at L = 1 um, tt) turns it into fold current. That
+  closes a positive common-mode loop through both stages, of about 170 from the operating-point conductances,
+  inside the CMFB loop. The CMFB return ratio that ota_loop reads then starts near -180 degrees with 24 to 26
+  dB, and its unwrapped phase depends on which side of -180 degrees the first point falls. The two-stage
+  candidates above read about 400 degrees there. With an ideal tail source the same loop starts at 0 degrees
+  with 63 dB (tt), and reads 45 degrees. pm_cm_deg of this topology is therefore no plain margin, and the
+  present 59.2 degrees comes from the same mixed curve. A common-mode loop closed around each stage would remove
+  the positive loop.
+- **Clipped integrator after DUMP.** ota_recovery drives 100 uA into each summing node through window B for
+  6 ns, then holds DUMP for 10 ns at slow, 6.6 ns at tt and 3.8 ns at fast, and reads the output's distance
+  from its level after a long dump. With the present OTA it leaves far more than the 0.5 mV that the decode
+  needs (fast_cold finds no operating point):
+
+  ========= ============ ===========
+  Corner    Clipped (mV) Left (mV)
+  ========= ============ ===========
+  tt        740          9.6
+  slow_cold 635          76.8
+  slow_hot  601          5.1
+  fast_cold none         none
+  fast_hot  720          269
+  ========= ============ ===========
 
 Threshold DAC
 -------------
