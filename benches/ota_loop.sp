@@ -28,9 +28,10 @@ vlna_brk ib_lna_brk 0 0.6
 xsq_brk sqin_brk sqin_brk sqp_brk sqn_brk vdd 0 0 0 0 0 0 vcm_brk ib_sq_brk vdd 0 squarer
 rsqin_brk sqin_brk 0 200
 vdac_brk ib_dac_brk 0 0.6
-xota ota_inp_brk ota_inn_brk otap otan cmfb_out cmfb_in vcm_brk ib_int_brk vdd_brk 0 integrator_ota
+xota ota_inp_brk ota_inn_brk otap otan cmfb_out cmfb_in vcm_brk ib_int_brk clear_brk clear_n_brk vdd_brk 0
++ integrator_ota
 xnet sqp_brk sqn_brk coutp coutn bsump bsumn ota_inp_brk ota_inn_brk boutp boutn
-+ win_a win_b dump chop vdd_brk 0 integrator_network
++ win_a win_b dump chop clear_brk clear_n_brk vdd_brk 0 integrator_network
 xcmp_brk coutp coutn strobe 0 rx_data_brk done_brk dump_cmp_brk vdd 0 comparator
 vinjp boutp otap dc 0 ac 0
 vinjn boutn otan dc 0 ac 0 180

@@ -1,10 +1,11 @@
 .subckt integrator inp inn outp outn sump sumn win_a win_b dump chop vcm ib vdd vss
-xota ota_inp ota_inn ota_outp ota_outn cmfb cmfb vcm ib vdd vss integrator_ota
-xnet inp inn outp outn sump sumn ota_inp ota_inn ota_outp ota_outn win_a win_b dump chop vdd vss integrator_network
+xota ota_inp ota_inn ota_outp ota_outn cmfb cmfb vcm ib clear clear_n vdd vss integrator_ota
+xnet inp inn outp outn sump sumn ota_inp ota_inn ota_outp ota_outn win_a win_b dump chop clear clear_n vdd vss
++ integrator_network
 .ends integrator
 
 * The CMFB control net has two ports so that ota_loop can break the common-mode loop there.
-.subckt integrator_ota inp inn outp outn cmfb_out cmfb_in vcm ib vdd vss
+.subckt integrator_ota inp inn outp outn cmfb_out cmfb_in vcm ib clear clear_n vdd vss
 
 * BIAS
 xmref ib ib vss vss sg13_lv_nmos w=8u l=1u ng=2 $ NMOS unit, 20 uA at low overdrive
@@ -53,6 +54,15 @@ xmct1 ctail1 ib vss vss sg13_lv_nmos w=24u l=1u ng=6 $ 3 units
 xmct2 ctail2 ib vss vss sg13_lv_nmos w=24u l=1u ng=6 $ 3 units
 xmld dummy dummy vdd vdd sg13_lv_pmos w=9u l=0.3u ng=3 $ matches xmlr, so both halves of each pair see the same drain voltage
 xmlr cmfb_out cmfb_out vdd vdd sg13_lv_pmos w=9u l=0.3u ng=3 $ 3 fingers at 60 uA, the fold CMFB parts copy it
+
+* CLEAR
+* After a clipped window the Miller capacitors hold the stage outputs near the rails, and the first stage
+* slews them back at its fold current, 4 to 6 ns. Shorting the two sides of every Miller node at the start
+* of DUMP empties them within a nanosecond. The short ends before DUMP, so the OTA still settles to its own
+* offset in the dump loop and the summing nodes carry that offset once, as without the short.
+xclf firstn firstp clear clear_n vdd vss integrator_tgate
+xclz zn zp clear clear_n vdd vss integrator_tgate
+xclo outp outn clear clear_n vdd vss integrator_tgate
 .ends integrator_ota
 
 .subckt integrator_tgate a b on on_n vdd vss
@@ -70,7 +80,8 @@ xmn a on b vss sg13_lv_nmos w=16u l=0.3u ng=4 $ carries the low output swing
 xmp a on_n b vdd sg13_lv_pmos w=40u l=0.13u ng=8 $ carries the high output swing at 1.08 V and -40 C
 .ends integrator_chop_out
 
-.subckt integrator_network inp inn outp outn sump sumn ota_inp ota_inn ota_outp ota_outn win_a win_b dump chop vdd vss
+.subckt integrator_network inp inn outp outn sump sumn ota_inp ota_inn ota_outp ota_outn win_a win_b dump chop
++ clear clear_n vdd vss
 
 * COMPLEMENTS
 xina win_a_n win_a vdd vss sg13g2_inv_2 $ drives two switch PMOS gates
@@ -78,6 +89,15 @@ xinb win_b_n win_b vdd vss sg13g2_inv_2 $ drives two switch PMOS gates
 xind dump_n dump vdd vss sg13g2_inv_2 $ drives two switch PMOS gates
 xinc chop_n chop vdd vss sg13g2_inv_4 $ eight chopper gates
 xinct chop_t chop_n vdd vss sg13g2_inv_4 $ eight chopper gates, one gate delay after chop_n
+
+* OTA CLEAR
+* CLEAR is the first part of DUMP, four delay cells long (about 1.4 ns at tt, 1 ns at fast)
+xcld1 dump_d1 dump vdd vss sg13g2_dlygate4sd3_1
+xcld2 dump_d2 dump_d1 vdd vss sg13g2_dlygate4sd3_1
+xcld3 dump_d3 dump_d2 vdd vss sg13g2_dlygate4sd3_1
+xcld4 dump_d4 dump_d3 vdd vss sg13g2_dlygate4sd3_1
+xclr clear dump_n dump_d4 vdd vss sg13g2_nor2_1
+xclrn clear_n clear vdd vss sg13g2_inv_2 $ drives two switch PMOS gates
 
 * INPUT RESISTORS
 xrp inp rp vss rsil w=0.5u l=181u $ 2.5 kohm
