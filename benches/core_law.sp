@@ -44,7 +44,8 @@ reset
 set wr_vecnames
 set wr_singlescale
 save bitclk strobe rst_sync outp outn vcm xcore.sqp xcore.sqn sump sumn xcore.xint.xnet.rp xcore.xint.xnet.rn
-tran 0.2n 777n 0 1n
+* the fit reads up to the start of bit 13 at 727 ns
+tran 0.2n 730n 0 1n
 * common mode and R_in current in the first window A after reset
 meas tran vcm_v find v(vcm) at=80n
 let squarer_cm_err = 1e3*((v(xcore.sqp)+v(xcore.sqn))/2-v(vcm))

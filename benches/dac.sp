@@ -33,7 +33,8 @@ xdr dac_round round_drive vdd 0 sg13g2_buf_1
 set wr_vecnames
 set wr_singlescale
 save bitclk strobe rst_sync outp outn
-tran 0.2n 1827n 0 1n
+* the steps read up to the start of bit 33 at 1727 ns
+tran 0.2n 1730n 0 1n
 let cmp_p = v(outp)
 let cmp_n = v(outn)
 wrdata dac.txt bitclk strobe rst_sync cmp_p cmp_n

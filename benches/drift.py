@@ -8,14 +8,13 @@ import numpy as np
 
 from benches import patterns
 from benches.bits import strobe_samples
-from benches.trim import ROOT, environment, logic_link, ngspice, word
+from benches.trim import ROOT, SEARCH_STOP_NS, environment, logic_link, ngspice, word
 from benches.waves import BenchError, run, column, read_table, rising_edges, value_at
 
 TRIM_TEMP = 27
 TRIM_VDD = 1.2
 TEMPS = {"cold": -40, "hot": 85}
 LOW_VDD, HIGH_VDD = 1.08, 1.32
-TRIM_STOP_NS = patterns.BIT0_NS + 13 * patterns.BIT_NS
 VECTORS = ("bitclk rx_data strobe rst_sync cmp_p cmp_n trim_done null5 null4 null3 null2 null1 null0 "
            "trim_code4 trim_code3 trim_code2 trim_code1 trim_code0")
 
@@ -48,7 +47,7 @@ def deck(env, temp, stepped, logic, emf, stop_ns):
         "set wr_vecnames",
         "set wr_singlescale",
         f"save {saved}",
-        f"tran 0.2n {stop_ns}n 0 1n",
+        f"tran 0.2n {stop_ns:g}n 0 1n",
         "let strobe = v(xrx.strobe)",
         "let cmp_p = v(xrx.outp)",
         "let cmp_n = v(xrx.outn)",
@@ -114,12 +113,12 @@ def main():
     trim_folder = top / "trim"
     trim_folder.mkdir(parents=True, exist_ok=True)
     trim_logic = logic_link(trim_folder, "rx_logic")
-    table = simulate(trim_folder, deck(env, TRIM_TEMP, False, trim_logic, emf_zero, TRIM_STOP_NS))
+    table = simulate(trim_folder, deck(env, TRIM_TEMP, False, trim_logic, emf_zero, SEARCH_STOP_NS))
     code, squarer = trim_result(table, TRIM_VDD)
     print(f"trim_code = {code}")
     print(f"squarer_code_trim = {squarer}")
     emf = f".include {ROOT / 'benches' / 'stim' / 'drift_emf.inc'}"
-    stop = patterns.BIT0_NS + (patterns.DRIFT_BITS + 1) * patterns.BIT_NS
+    stop = patterns.BIT0_NS + patterns.DRIFT_BITS * patterns.BIT_NS + patterns.STOP_AFTER_BIT_NS
     least = {}
     errors = 0
     for name, temp in TEMPS.items():

@@ -10,6 +10,9 @@ RESET_RELEASE_NS = 13.0
 BIT0_NS = 77.0
 WINDOW_NS = 6.0
 
+# A run ends this long after the last bit start its checks read, which BITCLK crosses about 0.2 ns late at tt.
+STOP_AFTER_BIT_NS = 3.0
+
 # pulse centre after window B opens: half the window, plus the gate delay to the switches, less the
 # delay from the antenna EMF to the squarer output
 PULSE_AFTER_WINDOW_NS = 0.5 * WINDOW_NS + 0.2 - 0.4
@@ -27,7 +30,7 @@ MIXED = "WS0WSW00SS0W0S00WWS0W0SW"
 WEAK = MIXED.replace("S", "W")
 
 DAC_FIRST_BIT = 1
-DAC_BITS = DAC_FIRST_BIT + 32 + 1
+DAC_BITS = DAC_FIRST_BIT + 32
 
 LAW_BURSTS_MV = (8.0, 12.7, 20.0, 32.0, 50.0, 80.0)
 

@@ -16,8 +16,9 @@ rrst rst_drive rst_n 1k
 .control
 set wr_vecnames
 set wr_singlescale
-save vdd bitclk rx_data xrx.strobe rst_sync hold null5 null4 null3 null2 null1 null0 xrx.outp xrx.outn trim_done trim_range trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 thr_code4 thr_code3 thr_code2 thr_code1 thr_code0 code4 code3 code2 code1 code0 round vdd#branch
-tran 0.2n 1977n 0 1n
+save vdd bitclk rx_data xrx.strobe rst_sync null5 null4 null3 null2 null1 null0 xrx.outp xrx.outn trim_done trim_range trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 thr_code4 thr_code3 thr_code2 thr_code1 thr_code0 vdd#branch
+* the checks read up to the start of bit 36 at 1877 ns
+tran 0.2n 1880n 0 1n
 meas tran idd_avg avg i(vdd) from=677n to=1877n
 meas tran vdd_level avg v(vdd) from=677n to=1877n
 let power_mw = -1e3*idd_avg*vdd_level
@@ -25,5 +26,5 @@ print power_mw
 let strobe = v(xrx.strobe)
 let cmp_p = v(xrx.outp)
 let cmp_n = v(xrx.outn)
-wrdata rx.txt bitclk rx_data strobe rst_sync hold null5 null4 null3 null2 null1 null0 cmp_p cmp_n trim_done trim_range trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 thr_code4 thr_code3 thr_code2 thr_code1 thr_code0 code4 code3 code2 code1 code0 round
+wrdata rx.txt bitclk rx_data strobe rst_sync null5 null4 null3 null2 null1 null0 cmp_p cmp_n trim_done trim_range trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 thr_code4 thr_code3 thr_code2 thr_code1 thr_code0
 .endc

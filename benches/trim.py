@@ -4,6 +4,7 @@ import os
 import pathlib
 import subprocess
 
+from benches import patterns
 from benches.bits import bit_starts, strobe_samples
 from benches.waves import BenchError, run, supply_voltage, column, read_table, rising_edges, value_at
 
@@ -23,13 +24,14 @@ AFTER_DONE = 12
 AFTER_WINDOW_A_NS = 24.0
 
 # RUN LENGTH
-# bit 0 opens at 77 ns; the tester's sequence ends with bit 22, and the search alone with bit 11
-STOP_NS = 1240
-SEARCH_STOP_NS = 650
+# The tester's sequence ends with bit 22, whose decision is read at the start of bit 23. TRIM_DONE rises at
+# the start of bit 11, and the trim code is read 1 ns later.
+STOP_NS = patterns.BIT0_NS + 23 * patterns.BIT_NS + patterns.STOP_AFTER_BIT_NS
+SEARCH_STOP_NS = patterns.BIT0_NS + 11 * patterns.BIT_NS + 1 + patterns.STOP_AFTER_BIT_NS
 
 VECTORS = ("bitclk strobe rst_sync cmp_p cmp_n rx_data code4 code3 code2 code1 code0 round "
-           "null5 null4 null3 null2 null1 null0 hold test6 test5 test4 test3 test2 test1 test0 "
-           "trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 trim_done trim_range")
+           "null5 null4 null3 null2 null1 null0 test6 test5 test4 test3 test2 test1 test0 "
+           "trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 trim_done")
 
 
 def word(table, names, when, vdd):
@@ -142,7 +144,7 @@ def control(stop_ns):
         "set wr_vecnames",
         "set wr_singlescale",
         f"save {saved}",
-        f"tran 0.2n {stop_ns}n 0 1n",
+        f"tran 0.2n {stop_ns:g}n 0 1n",
         "let cmp_p = v(outp)",
         "let cmp_n = v(outn)",
         f"wrdata trim.txt {VECTORS}",
