@@ -13,6 +13,8 @@ rrst rst_drive rst_n 1k
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/rx_logic.vvp"] delay=50p
 .include benches/rx_top.inc
 
+* ngspice runs this deck at trtol 1 because of the logic's XSPICE devices; a looser set xtrtol moved the
+* weak ones by 0.5 mV, so the deck keeps that default
 .control
 set wr_vecnames
 set wr_singlescale

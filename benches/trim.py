@@ -138,6 +138,8 @@ def check_log(path):
 
 
 def control(stop_ns):
+    # ngspice runs a deck with XSPICE devices at trtol 1 whatever .option says. A looser set xtrtol moved the
+    # squarer null and the threshold figures, so the deck keeps the default.
     saved = VECTORS.replace("cmp_p cmp_n", "outp outn")
     return "\n".join([
         ".control",

@@ -246,7 +246,189 @@ failed operating point count as they ran.
 
 The receiver's benches take about 415 core-minutes and its spec check 60 minutes of wall time. The drawn core's
 configuration (DRC, LVS, extraction and core_law on the extracted core at five corners) adds 11 minutes. The
-whole run took 72.9 minutes and 427 core-minutes, twice the 200 core-minute budget. The trim tester now spends one bit a
-trial (23 bits a sample against 35), the trapezoidal method takes about a quarter fewer timepoints, and the
-pulse sources are closed forms with a third fewer timepoints, but the 30 samples still cost 190 core-minutes.
-This stays open in signoff/pending.
+whole run took 72.9 minutes and 427 core-minutes, twice the 200 core-minute budget.
+
+Timepoints and run length
+-------------------------
+
+We then ran single benches at tt on the same 8-core machine, one thread each, while two to five other ngspice
+runs shared it. The time of a timepoint moved with that load (17 ms in the trim bench beside four other runs,
+23.5 ms beside about seven), so we compare a bench before and after a change by its timepoints and give
+minutes as measured.
+
+Most timepoints (83% in the trim bench) sit in five spans of about 2 ns a bit, at steps of 10 to 20 ps: window A
+opening and closing, window B opening, the strobe with the decision, and the end of DUMP. The 1 ns step limit
+elsewhere costs about 30 timepoints a bit. A bit costs 397 timepoints in the trim bench, 259 in the dac bench, and in rx_mixed 550 without a pulse
+and about 1,190 with one.
+
+Note that ngspice sets trtol to 1 in any deck with XSPICE devices, and says so in the log ("Reducing trtol to
+1 for xspice 'A' devices"). The trim, skew, rx and drift runs therefore integrate with a truncation tolerance
+seven times tighter than the benches without the logic, and ``.option trtol`` has no effect in them. Only
+``set xtrtol=N`` before ``tran`` overrides it, and no bench sets it (see the list below for why).
+
+Every run now ends 3 ns after the last bit start its checks read, and saves only the vectors it reads. Up to
+the new end the waveform is the longer run's, so no figure moves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - End of run, ns
+     - Timepoints at tt, before and after
+     - Minutes at tt, before and after
+     - Figures at tt, before and after alike
+   * - trim, sample 2
+     - 1240 to 1230
+     - 9,844 and 9,766
+     - 2.8 and 3.8
+     - threshold error 0.430, offset before trim -9.313, room below 25.341 and above 2.322 mV, squarer code 34,
+       trim code 29
+   * - trim, sample 1
+     - 1240 to 1230
+     - 9,880 and 9,804
+     - 2.9 and 3.9
+     - threshold error 0.035, offset before trim -3.374, room below 20.320 and above 9.788 mV
+   * - rx_mixed
+     - 1977 to 1880
+     - 31,379 and 30,375
+     - 8.0 and 11.1
+     - 4 errors, one margin 4.036 and zero margin -4.301 mV, weak signal 5.822 mV, trim code 19
+   * - dac
+     - 1827 to 1730
+     - 9,469 and 9,022
+     - 2.7 and 3.2
+     - largest step 1.278, least step 0.756, span 32.551 mV
+   * - core_law
+     - 777 to 730
+     - 3,900 and 3,713
+     - 1.6 and 1.4
+     - deviation 3.699 dB, weak burst 1.478 mV, baseline 0.281 mV
+   * - skew (three searches)
+     - 650 to 631
+     - not run before, 5,028 to 5,055 a search after (2% fewer to 631 ns than to 650 in trim sample 2)
+     - 5.7 for the three after
+     - after only: quad skew 0 codes, OTA skew miss 0.5 codes, null code 16 without skew
+   * - drift, trim and each decode
+     - 727 to 631, 877 to 830
+     - see below
+     - see below
+     - see below
+
+The later minutes are longer only because more runs shared the machine by then. The tester's 23 bits in the
+trim bench are all read: 11 of the search, 3 at the trimmed code while TRIM_EN passes the product's
+synchronizer, 6 trials of the test current (the first also the null's rest bit), and the rest bits at mid-code,
+code 0 and code 31, so no bit can go without a change to the logic.
+
+- **Drawn core.** The extracted core has 1,388 MOS devices (every finger is its own device) and 1,218
+  capacitors, against about 150 devices in the squarer's and integrator's schematics, so a timepoint costs
+  37 ms against 17 ms in the schematic benches. core_alone already ends at the last bit start it reads
+  (730 ns, 3,276 timepoints at tt). signoff sim of the drawn core's configuration took 2.1 minutes at tt,
+  1.9 at slow_hot and 2.5 at slow_cold here, extraction included, against the 8 to 21 minutes a corner in
+  signoff/pending.
+- **Drift, one sample.** Seed 2 of the whole receiver's schematic at tt. The trim run to 636 ns took 7,189
+  timepoints and 2.1 minutes (trim code 27, squarer code 38). The decode at 85 C to 830 ns took 11,271
+  timepoints and 3.6 minutes, with 1 error (one margin -17.4 mV, squarer code 39). At -40 C the run found no
+  operating point and stopped after 16 s, as in signoff/pending. With both temperatures decoding, a sample is
+  about 9.3 minutes here, or about 13 at the whole run's rate for rx_mixed (11.0 minutes a run against 8.0
+  here), so ten samples would cost about 130 core-minutes.
+
+Budget
+------
+
+The table estimates each row of the whole run from its core-minutes before and the cut in timepoints measured
+above. ota_loop is being reworked and is carried at its old figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Core-minutes before
+     - Core-minutes after (estimate)
+   * - trim
+     - 30 samples at tt
+     - 191.5
+     - 190
+   * - ota_loop
+     - 5
+     - 80.4
+     - 80.4
+   * - rx_mixed
+     - 5
+     - 54.9
+     - 53.1
+   * - rx_weak
+     - 1
+     - 18.3
+     - 17.7
+   * - dac
+     - 5
+     - 17.4
+     - 16.6
+   * - core_law
+     - 5
+     - 15.5
+     - 14.8
+   * - skew
+     - 1 (three searches)
+     - 10.1
+     - 9.8
+   * - squarer, phase, core_windows, comparator, lna
+     - 5 each
+     - 27.1
+     - 27.1
+   * - drawn core configuration
+     - DRC, LVS, extraction, 5 runs
+     - about 11 minutes of wall time
+     - about 11 minutes of wall time
+   * - drift (not yet in CI)
+     - 10 samples, 3 runs each
+     - 140 (estimate)
+     - 130 (estimate), about 95 with the decode below
+
+The rows add up to 409 core-minutes after the cuts, without the drawn core's configuration. With the drift
+row the run comes to about 505 to 540 core-minutes and misses the 200 core-minute budget by 305 to 340, or by
+235 to 270 if ota_loop falls to 10 core-minutes. The trim bench alone takes 190 of the 200, and bit counts and
+run lengths cannot close this gap. To leave room for the rest, a trim sample would have to cost about 2
+core-minutes at the whole run's rate instead of 6.4, and that cost is set by the device evaluations of about
+640 instances in each timepoint, of which the phase block holds 258.
+
+For the drift row we propose one W 0 W 0 a temperature, W 0 at 1.08 V and W 0 at 1.32 V with the supply step
+in one empty bit between them, decoded from bit 6 and read to the start of bit 11 (630 ns instead of 830). That
+halves the pulses and cuts each decode by about a third, for about 95 core-minutes for ten samples, still half
+of the whole budget.
+
+What did not cut time
+---------------------
+
+- ``.option trtol=14`` and ``.option itl4`` of 3, 20 or 40 in the trim bench gave the same 9,844 timepoints,
+  because ngspice resets trtol with XSPICE devices (above).
+- ``set xtrtol=7`` in the trim bench (sample 2, trapezoidal) took 4,496 timepoints instead of 9,844, but found
+  squarer code 35 instead of 34 and a threshold error of 7.75 mV instead of 0.43, and the reading after window A
+  jumped between -16 and -2.8 mV from bit to bit at the same codes. Gear at the same tolerance gave 6,326
+  timepoints and 1.16 mV.
+- ``set xtrtol=2`` in the trim bench took 7,492 timepoints on sample 2, with threshold error 0.568 mV instead of
+  0.430, offset before trim -9.217 instead of -9.313 and room below 25.455 instead of 25.341 mV. Sample 1 then
+  stopped in the trapezoidal run and fell back to gear, which costs more than the cut saves. rx_mixed at tt with
+  the same setting took 23% fewer timepoints, but the weak signal read 5.28 mV instead of 5.82 and the one margin
+  3.53 instead of 4.04 mV. ``set xtrtol=3`` stopped the trapezoidal trim run on sample 2.
+- trtol 0.5, as a check of trtol 1, moved the trim figures of sample 2 by at most 0.05 mV (threshold error
+  0.382 mV) for 29% more timepoints. In rx_mixed (run to 930 ns) it read the weak ones of bits 12 and 15
+  0.2 mV higher and the 400 mV ones 0.9 mV higher, so the rx margins carry about 0.2 mV of integration error.
+- The dac bench at trtol 1 instead of its default of 7 gave the 32 levels within 0.15 mV and a largest step of
+  1.239 mV instead of 1.278, for 2.2 times the timepoints. At trtol 14 it stopped with a time step too small at
+  59 ns.
+- A 4 ns step limit in the trim bench saved 3% of the timepoints (9,547) and moved the figures by at most
+  0.013 mV. It is not used, because a coarse step can pass a self-timed DUMP edge (see the phase bench above).
+- ``.option gminsteps=0 noopiter`` found the trim bench's operating point in 626 iterations instead of 3,328,
+  about 5 s of a 170 s run, with the waveform within 3 uV over the first 200 ns. It is not used, because a
+  sample or corner whose operating point only gmin stepping finds would lose it, and no failing sample was
+  tried.
+- The trapezoidal method in rx_mixed at tt ran to the end with 21,356 timepoints instead of 30,375, but read
+  the weak ones 0.44 to 0.49 mV higher and the 400 mV ones 1.6 mV higher than gear (weak signal 6.27 mV
+  instead of 5.82, one margin 4.51 instead of 4.04), with the zeros within 0.08 mV. Over bits 12 to 16 the
+  trapezoidal method at trtol 1 and 0.5 agreed within 0.04 mV on the weak ones, while gear moved from 4.04 to
+  4.24 mV between the two, so gear at trtol 1 reads a 20 mV one about 0.45 mV low. The rx decks keep gear,
+  because a plain deck cannot repeat a failed trapezoidal run (it stopped rx_weak at 1.5 us) and the figures
+  would move. This is open.
+- chgtol, the gear order (maxord) and ``interp`` were not tried.
