@@ -323,8 +323,10 @@ code 0 and code 31, so no bit can go without a change to the logic.
   capacitors, against about 150 devices in the squarer's and integrator's schematics, so a timepoint costs
   37 ms against 17 ms in the schematic benches. core_alone already ends at the last bit start it reads
   (730 ns, 3,276 timepoints at tt). signoff sim of the drawn core's configuration took 2.1 minutes at tt,
-  1.9 at slow_hot and 2.5 at slow_cold here, extraction included, against the 8 to 21 minutes a corner in
-  signoff/pending.
+  1.9 at slow_hot, 2.5 at slow_cold, 3.4 at fast_cold and 5.7 at fast_hot here, extraction included, against
+  the 8 to 21 minutes a corner in signoff/pending. Every corner took 3,300 timepoints or so, and fast_hot's
+  are slow (about 100 ms each). At tt the operating point takes 28 s of the 155 s run, because both gmin
+  steppings fail before source stepping succeeds.
 - **Drift, one sample.** Seed 2 of the whole receiver's schematic at tt. The trim run to 636 ns took 7,189
   timepoints and 2.1 minutes (trim code 27, squarer code 38). The decode at 85 C to 830 ns took 11,271
   timepoints and 3.6 minutes, with 1 error (one margin -17.4 mV, squarer code 39). At -40 C the run found no
@@ -421,9 +423,10 @@ What did not cut time
 - A 4 ns step limit in the trim bench saved 3% of the timepoints (9,547) and moved the figures by at most
   0.013 mV. It is not used, because a coarse step can pass a self-timed DUMP edge (see the phase bench above).
 - ``.option gminsteps=0 noopiter`` found the trim bench's operating point in 626 iterations instead of 3,328,
-  about 5 s of a 170 s run, with the waveform within 3 uV over the first 200 ns. It is not used, because a
-  sample or corner whose operating point only gmin stepping finds would lose it, and no failing sample was
-  tried.
+  about 5 s of a 170 s run, with the waveform within 3 uV over the first 200 ns. In core_alone at tt it cut
+  the operating point from 28 s to 6 s of a 155 s run, with the same transient iterations. It is not used,
+  because core_alone at slow_hot finds its operating point by gmin stepping (at slow_cold only the transient
+  operating point succeeds), and no failing trim sample was tried.
 - The trapezoidal method in rx_mixed at tt ran to the end with 21,356 timepoints instead of 30,375, but read
   the weak ones 0.44 to 0.49 mV higher and the 400 mV ones 1.6 mV higher than gear (weak signal 6.27 mV
   instead of 5.82, one margin 4.51 instead of 4.04), with the zeros within 0.08 mV. Over bits 12 to 16 the
