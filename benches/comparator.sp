@@ -24,6 +24,10 @@ xcmp inp inn strobe rst_sync rx_data done dump vdd 0 comparator
 
 * a 0.1 mV decision is below the default tolerance of the latch nodes, and fast_cold then stops at the CLK edge
 .option reltol=1e-4
+
+* At -40 C the operating point diverges with the phase block's RUN gating the precharge gates, and converges
+* at -30 C. A 1 Tohm shunt on every node (1 pA at 1 V) lets it converge at slow_cold and picks no latch state.
+.option rshunt=1e12
 .tran 0.02n 580n 0 0.1n
 .meas tran d0 find v(rx_data) at=125n
 .meas tran d1 find v(rx_data) at=175n

@@ -1,15 +1,16 @@
 .subckt comparator inp inn strobe run rx_data done dump vdd vss
 
 * INPUT PAIR AND TAIL
-* 8/1 um pair for about 1.4 mV sigma offset; the long channel also lowers its threshold at VCM
-xm1 dp inp tail vss sg13_lv_nmos w=8u l=1u ng=4
-xm2 dn inn tail vss sg13_lv_nmos w=8u l=1u ng=4
-xtail tail evaluate vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+* The pair keeps 8 um2 of gate for 1.4 mV sigma offset. At 0.5 um the same area has four times the W/L of
+* the earlier 8/1 um pair, which took 0.16 ns off the decision at slow_hot.
+xm1 dp inp tail vss sg13_lv_nmos w=16u l=0.5u ng=8
+xm2 dn inn tail vss sg13_lv_nmos w=16u l=0.5u ng=8
+xtail tail evaluate vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ twice the earlier tail, for the wider pair
 
 * REGENERATION
 * outn falls when inp is the higher input
-xm3 outn outp dp vss sg13_lv_nmos w=2u l=0.13u
-xm4 outp outn dn vss sg13_lv_nmos w=2u l=0.13u
+xm3 outn outp dp vss sg13_lv_nmos w=4u l=0.13u ng=2 $ wide for regeneration at slow_cold
+xm4 outp outn dn vss sg13_lv_nmos w=4u l=0.13u ng=2 $ as xm3
 xm5 outn outp vdd vdd sg13_lv_pmos w=2u l=0.13u
 xm6 outp outn vdd vdd sg13_lv_pmos w=2u l=0.13u
 
@@ -21,24 +22,31 @@ xr4 dn evaluate vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * OUTPUT BUFFERS
 * A NAND input loads its node differently in each latch state, which made the comparator repeat its last
-* decision for inputs under 0.4 mV. Equal inverters take the load off outp and outn.
-xsetinv outn_b outn vdd vss sg13g2_inv_1
-xsetbuf set_n outn_b vdd vss sg13g2_inv_1
-xrstinv outp_b outp vdd vss sg13g2_inv_1
-xrstbuf reset_n outp_b vdd vss sg13g2_inv_1
+* decision for inputs under 0.4 mV. Equal inverters take the load off outp and outn. Both stages are skewed
+* for the falling output. The losing output dips to 0.53 V at slow_cold, which lifts the first stage's output
+* to only 0.17 V, far below the second stage's threshold.
+xsetp outn_b outn vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ strong pull-up, trips early on a falling outn
+xsetn outn_b outn vss vss sg13_lv_nmos w=0.3u l=0.13u $ weak, only restores during precharge
+xsetbp set_n outn_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ weak, only restores during precharge
+xsetbn set_n outn_b vss vss sg13_lv_nmos w=1.5u l=0.13u $ strong pull-down for the decision
+xrstp outp_b outp vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as xsetp
+xrstn outp_b outp vss vss sg13_lv_nmos w=0.3u l=0.13u $ as xsetn
+xrstbp reset_n outp_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ as xsetbp
+xrstbn reset_n outp_b vss vss sg13_lv_nmos w=1.5u l=0.13u $ as xsetbn
 
 * SR NAND LATCH
-* both inputs sit high during precharge, so RX_DATA holds the last decision until the next strobe
+* Both inputs sit high during precharge, so RX_DATA holds the last decision until the next strobe. RUN
+* clears it in reset, because a latch with both inputs high has no defined state at the operating point.
 xset data set_n data_n vdd vss sg13g2_nand2_1
-xrst data_n reset_n data vdd vss sg13g2_nand2_1
+xrst data_n reset_n data run vdd vss sg13g2_nand3_1
 xout rx_data data vdd vss sg13g2_buf_2
 
 * DECISION FLAG
-* an SR latch set by the first decision of a strobe and cleared while STROBE is low, so the comparator
-* decides once a bit
+* an SR latch set by the first decision of a strobe and cleared while STROBE is low or RUN is low, so the
+* comparator decides once a bit
 xdone done_raw set_n reset_n vdd vss sg13g2_nand2_1
-xdonebuf done done_raw vdd vss sg13g2_buf_1
-xstrobeinv strobe_n strobe vdd vss sg13g2_inv_1
+xdoneout done set_n reset_n vdd vss sg13g2_nand2_2 $ own gate, one stage from the buffers to DONE
+xstrobegate strobe_n strobe run vdd vss sg13g2_nand2_1
 xdecset decided_n done_raw late decided vdd vss sg13g2_nor3_1
 xdecrst decided strobe_n decided_n vdd vss sg13g2_nor2_1
 
@@ -54,8 +62,12 @@ xlatei late late_a vdd vss sg13g2_inv_1
 * The precharge kicks the input devices' drains by a full swing, which couples into the integrator outputs.
 * The comparator resets about half a nanosecond after its decision, while DUMP already holds the integrator.
 xdecdly decided_late decided vdd vss sg13g2_dlygate4sd1_1
-xdeclate decided_late_n decided_late vdd vss sg13g2_inv_1
-xevaluate evaluate strobe decided_late_n vdd vss sg13g2_and2_1
+* RUN holds the comparator in precharge during reset, so the StrongARM has a defined state at the
+* operating point whatever CLK does.
+xrunn run_n run vdd vss sg13g2_inv_1
+xready ready decided_late run_n vdd vss sg13g2_nor2_1
+xevaluaten evaluate_n strobe ready vdd vss sg13g2_nand2_2
+xevaluate evaluate evaluate_n vdd vss sg13g2_inv_4 $ drives the tail and the four precharge gates
 
 * SELF-TIMED DUMP
 * DUMP lasts the delay of two starved stages from the decision (6.6 ns at tt, 3.8 to 11.6 ns over the corners), and is held while the phase block is in reset so that
