@@ -168,6 +168,27 @@ Comparator
   DUMP flop that CLK clears, and the comparator resets itself half a nanosecond after DUMP rises, so the kick
   lands while the integrator is still dumped. core_law at tt then gave 0.04 dB with no baseline.
 
+- **No operating point at slow_cold.** In reset CLK runs, so STROBE is high at the bench's first point, and
+  the comparator's output latch had both inputs high with no defined state. With STROBE high and RUN low
+  from sources, the old comparator alone found no operating point at slow_cold. RUN now holds the StrongARM
+  in precharge, clears the decision flag and clears the output latch, and the comparator alone then
+  converges in plain Newton iteration. Together with the phase block the comparator bench still found no
+  operating point at slow_cold. Bisection showed it needs the precharge gates on the evaluate node, RUN
+  from the phase block and -40 C, and it converges at -30 C. We did not find the node at fault. A
+  1 Tohm shunt on every node (ngspice's rshunt, 1 pA at 1 V) lets the comparator bench converge, so that
+  bench sets it. The receiver benches do not, and at every corner the operating point still needs gmin
+  or source stepping.
+- **Decision time at the slow corners.** STROBE to DONE at 0.5 mV took 1.19 ns at slow_hot, of which
+  0.18 ns was the evaluate gate, 0.51 ns regeneration, 0.33 ns the two buffers and 0.17 ns the flag and
+  DONE's buffer. The changes, each measured at slow_hot on a shortened copy of the comparator bench, were:
+  a 16/0.5 um pair of the same area (1.17 to 1.01 ns), the tail doubled (0.98 ns), skewed buffers
+  (0.92 ns), DONE from its own NAND (0.81 ns) and a NAND with an inv_4 on the evaluate node (0.76 ns). At
+  slow_cold the regeneration pair doubled to 4 um took 0.06 ns off, and a 24/0.34 um pair gave 0.89 ns.
+- **Changes that did not help.** Wider cross-coupled PMOS (3 um) and a 12 um tail gave under 10 ps at
+  slow_cold, and halving the output precharge devices gave nothing. A 32/0.25 um pair reached 0.87 ns at
+  slow_cold, but it quadruples the overlap capacitance that kicks back into the integrator, so the
+  24/0.34 um pair was kept. An and3 cell with RUN on the evaluate node added 45 ps at slow_hot.
+
 Benches
 -------
 

@@ -1,10 +1,10 @@
 .subckt comparator inp inn strobe run rx_data done dump vdd vss
 
 * INPUT PAIR AND TAIL
-* The pair keeps 8 um2 of gate for 1.4 mV sigma offset. At 0.5 um the same area has four times the W/L of
-* the earlier 8/1 um pair, which took 0.16 ns off the decision at slow_hot.
-xm1 dp inp tail vss sg13_lv_nmos w=16u l=0.5u ng=8
-xm2 dn inn tail vss sg13_lv_nmos w=16u l=0.5u ng=8
+* The pair keeps 8 um2 of gate for 1.4 mV sigma offset. At 0.34 um the same area has over eight times the
+* W/L of the earlier 8/1 um pair, which took about 0.2 ns off the decision at slow_hot and slow_cold.
+xm1 dp inp tail vss sg13_lv_nmos w=24u l=0.34u ng=12
+xm2 dn inn tail vss sg13_lv_nmos w=24u l=0.34u ng=12
 xtail tail evaluate vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ twice the earlier tail, for the wider pair
 
 * REGENERATION
