@@ -31,6 +31,10 @@ clc2 ch2 0 40f
 cld1 dump1 0 40f
 cld2 dump2 0 40f
 
+* At fast_cold a copy whose chopper flop is clocked on the wrong DUMP edge stopped with a time step too small
+* in the early copy's reset flop at a CLK edge. A 1 Tohm shunt on every node (1 pA at 1 V) lets it step on.
+.option rshunt=1e12
+
 .tran 0.02n 215n 0 0.1n
 
 .meas tran sync_early when v(sync1)='vdd/2' rise=1

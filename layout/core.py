@@ -248,41 +248,50 @@ def strap(first, second, net):
     top.shapes(LAYER["tm1text"]).insert(pya.DText(net, x, y))
 
 
-class Inv:
-    """A kit inverter (sg13g2_inv_1, _2 or _4), rails brought out to the right."""
+class Gate:
+    """A kit standard cell, rails brought out to the right, one via on each signal pin."""
 
-    # cell width, and the via points on the A and Y pins
-    CELLS = {"sg13g2_inv_1": (1.44, (0.42, 1.685), (0.97, 1.685)),
-             "sg13g2_inv_2": (1.92, (0.445, 1.685), (1.35, 1.685)),
-             "sg13g2_inv_4": (2.88, (0.7, 1.71), (2.39, 1.6))}
+    # cell width, and each signal pin's via point and the band its stub runs to, in the order of `nets`
+    CELLS = {"sg13g2_inv_1": (1.44, [(0.42, 1.685, "up"), (0.97, 1.685, "up")]),
+             "sg13g2_inv_2": (1.92, [(0.445, 1.685, "up"), (1.35, 1.685, "up")]),
+             "sg13g2_inv_4": (2.88, [(0.7, 1.71, "up"), (2.39, 1.6, "up")]),
+             # A, then X on the output's upper strip
+             "sg13g2_dlygate4sd3_1": (4.32, [(0.6, 1.745, "up"), (3.84, 2.62, "up")]),
+             # A, B, then Y on its upper strip; B runs down so that it clears Y's stub in the same column
+             "sg13g2_nor2_1": (1.92, [(0.5, 1.685, "up"), (1.415, 1.685, "down"), (1.41, 2.7, "up")])}
     cells = {}
 
-    def __init__(self, a, y, name="sg13g2_inv_2"):
-        self.a, self.y, self.name = a, y, name
-        self.size, self.pin_a, self.pin_y = Inv.CELLS[name]
+    def __init__(self, name, *nets):
+        self.name, self.nets = name, nets
+        self.size, self.pins = Gate.CELLS[name]
+        if len(nets) != len(self.pins):
+            sys.exit(f"core.py: {name} takes {len(self.pins)} nets")
         self.width = self.size + 1.5
         self.above = 4.6
         self.below = 0.9
 
     def sides(self):
-        return [(self.a, "up"), (self.y, "up"), ("vdd", "up"), ("vss", "down")]
+        return [(net, pin[2]) for net, pin in zip(self.nets, self.pins)] + [("vdd", "up"), ("vss", "down")]
 
     def draw(self, x0, y0):
-        if self.name not in Inv.cells:
+        if self.name not in Gate.cells:
             kit = pya.Layout()
             kit.read(STDCELLS)
             cell = top.layout().create_cell(self.name)
             cell.copy_tree(kit.cell(self.name))
-            Inv.cells[self.name] = cell
-        top.insert(pya.DCellInstArray(Inv.cells[self.name].cell_index(), pya.DTrans(x0, y0)))
+            Gate.cells[self.name] = cell
+        top.insert(pya.DCellInstArray(Gate.cells[self.name].cell_index(), pya.DTrans(x0, y0)))
         rail_x = x0 + self.size + 0.58
         box("m1", x0 + self.size - 0.02, y0 + 3.56, x0 + self.size + 1.0, y0 + 4.0)
         box("m1", x0 + self.size - 0.02, y0 - 0.22, x0 + self.size + 1.0, y0 + 0.22)
-        points = [(x0 + self.pin_a[0], y0 + self.pin_a[1]), (x0 + self.pin_y[0], y0 + self.pin_y[1]),
-                  (rail_x, y0 + 3.78), (rail_x, y0)]
+        points = [(x0 + x, y0 + y) for x, y, _ in self.pins] + [(rail_x, y0 + 3.78), (rail_x, y0)]
         for x, y in points:
             via("m1", x, y)
         return [(net, x, y, side) for (net, side), (x, y) in zip(self.sides(), points)]
+
+
+def Inv(a, y, name="sg13g2_inv_2"):
+    return Gate(name, a, y)
 
 
 def nmos(w, l, ng, d, g, s, flip=False):
@@ -670,6 +679,26 @@ ota_pmos = tapped(ntap, [
 ota_comp = (chain(1, 4, 32.5, "zn", "ota_outp", w=1) + [Cap(36.5, 36.5, "firstn", "zn"), Cap(36.5, 36.5, "firstp", "zp")]
             + chain(1, 4, 32.5, "zp", "ota_outn", w=1))
 
+# OTA CLEAR
+# One transmission gate across each Miller node pair (firstn-firstp, zn-zp) and across the outputs,
+# each in two halves mirrored about the axis, like the window switches.
+clears = [("firstn", "firstp"), ("zn", "zp"), ("ota_outn", "ota_outp")]
+
+
+def clear_row(kind):
+    gate = "clear" if kind == "n" else "clear_n"
+    return ([switch(kind, TGATE[kind], a, b, gate) for a, b in clears]
+            + [switch(kind, TGATE[kind], b, a, gate) for a, b in clears[::-1]])
+
+
+clear_n = ends_tapped(ptap, clear_row("n"))
+clear_p = tapped(ntap, clear_row("p"))
+
+# CLEAR is DUMP less its delay through four delay cells, so it covers DUMP's first 1 to 1.4 ns
+clear_logic = [Gate("sg13g2_dlygate4sd3_1", "dump", "dump_d1"), Gate("sg13g2_dlygate4sd3_1", "dump_d1", "dump_d2"),
+               Gate("sg13g2_dlygate4sd3_1", "dump_d2", "dump_d3"), Gate("sg13g2_dlygate4sd3_1", "dump_d3", "dump_d4"),
+               Gate("sg13g2_nor2_1", "dump_n", "dump_d4", "clear"), Inv("clear", "clear_n")]
+
 # FLOOR PLAN
 ROWS = [
     ("sq_decoupling", False, sq_decoupling), ("sq_loads", False, sq_loads), ("sq_bias", False, sq_bias),
@@ -683,19 +712,20 @@ ROWS = [
     ("chopper_n", False, chopper_n), ("chopper_p", True, chopper_p),
     ("ota_in", False, ota_in), ("ota_sink", False, ota_sink), ("ota_load", False, ota_load),
     ("ota_cmfb", False, ota_cmfb), ("ota_bias", False, ota_bias), ("ota_fold", True, ota_fold),
-    ("ota_out", True, ota_out), ("ota_pmos", True, ota_pmos), ("ota_comp", False, ota_comp),
+    ("ota_out", True, ota_out), ("ota_pmos", True, ota_pmos), ("clear_p", True, clear_p),
+    ("clear_n", False, clear_n), ("ota_comp", False, ota_comp), ("clear_logic", False, clear_logic),
 ]
 PORTS = ["outp", "outn", "sump", "sumn", "win_a", "win_b", "dump", "chop",
          "sq5", "sq4", "sq3", "sq2", "sq1", "sq0", "sqr", "vcm", "ib_sq", "ib_int", "vdd", "vss"]
 # differential pairs take the same place on either side
-TRUNKS_LEFT = ["sqn", "rn", "sumn", "outn", "foldn", "ota_inn", "ota_outn", "firstn",
+TRUNKS_LEFT = ["sqn", "rn", "sumn", "outn", "foldn", "ota_inn", "ota_outn", "firstn", "zn",
                "vss", "ib_sq", "vquad", "pmir", "cmfb", "vbnc", "win_a", "win_a_n", "dump", "dump_n",
                "chop", "chop_n", "chop_t", "dummy", "sq5", "sq4", "sq3", "sq2", "sq1", "sq0", "sqr",
-               "sel5", "sel4", "sel3", "sel2", "sel1", "sel0", "selr"]
-TRUNKS_RIGHT = ["sqp", "rp", "sump", "outp", "foldp", "ota_inp", "ota_outp", "firstp",
+               "sel5", "sel4", "sel3", "sel2", "sel1", "sel0", "selr", "clear"]
+TRUNKS_RIGHT = ["sqp", "rp", "sump", "outp", "foldp", "ota_inp", "ota_outp", "firstp", "zp",
                 "vdd", "ib_int", "pbleed", "vbp", "vbpc", "vcm", "win_b", "win_b_n", "ptrim",
                 "src5", "src4", "src3", "src2", "src1", "src0", "srcr", "srcf",
-                "sel5_n", "sel4_n", "sel3_n", "sel2_n", "sel1_n", "sel0_n", "selr_n"]
+                "sel5_n", "sel4_n", "sel3_n", "sel2_n", "sel1_n", "sel0_n", "selr_n", "clear_n"]
 
 build(ROWS, TRUNKS_LEFT, TRUNKS_RIGHT, PORTS, wide={"vdd", "vss"})
 strap(cap_bp, cap_qp, "inp")
