@@ -213,5 +213,6 @@ reviewer. The table keeps both readings.
      - medium
      - DUMP is about 6.5 ns at tt from starved stages, whose spread over the corners is measured.
      - phase bench prints DUMP's length, DUMP fall to window A and both chopper gaps at every corner (rows
-       dump_clear and chop_order); the output left after dumping a clipped integrator is not measured yet
-     - phase bench yes; clipped dump no (listed)
+       dump_clear and chop_order); ota_recovery dumps an integrator clipped in window B for the corner's
+       self-timed DUMP length (row clipped_recovery)
+     - yes
