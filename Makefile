@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LOGIC   := build/logic/rx_logic.vvp build/logic/trim_bench.vvp
 RTL     := rtl/trim_sar.sv
 
-.PHONY: all logic stimulus layout layout-plot sim bench pytest signoff test clean crossings drift
+.PHONY: all logic stimulus layout layout-plot sim bench pytest signoff test clean crossings drift offsets
 
 all: logic
 
@@ -74,3 +74,10 @@ crossings: logic
 # Ten mismatch samples trimmed at 27 C and 1.2 V, each decoded at -40 and 85 C at both supply limits, outside CI.
 drift: logic
 	signoff sim benches/offline.toml drift --corner tt --samples 10
+
+# SQUARER NULL RUNS
+# The null against a bench offset half-way between two codes at tt and slow_hot, and a part forced to the
+# squarer code next to its own at tt, outside CI.
+offsets: logic
+	signoff sim benches/offline.toml offsets --corner tt --samples 0 --out build/offsets/tt
+	signoff sim benches/offline.toml offsets --corner slow_hot --samples 0 --out build/offsets/slow_hot

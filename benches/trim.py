@@ -154,8 +154,9 @@ def control(stop_ns):
     ])
 
 
-def simulate(env, netlist=None, stop_ns=STOP_NS, folder=None):
-    """Runs the trim deck on the given netlist (the corner's own by default) and returns its table.
+def simulate(env, netlist=None, stop_ns=STOP_NS, folder=None, body=None):
+    """Runs the trim deck on the given netlist (the corner's own by default) and body (benches/trim_body.inc
+    by default) and returns its table.
 
     The trapezoidal method takes about a quarter fewer timepoints than gear here and gave the same bit
     readings within 0.02 mV at tt; a run it cannot finish is repeated with gear.
@@ -163,13 +164,13 @@ def simulate(env, netlist=None, stop_ns=STOP_NS, folder=None):
     folder = pathlib.Path(folder or env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        return run_deck(env, netlist, stop_ns, folder, "trap")
+        return run_deck(env, netlist, stop_ns, folder, "trap", body)
     except BenchError as error:
         print(f"trapezoidal run failed ({error}), repeated with gear")
-        return run_deck(env, netlist, stop_ns, folder, "gear")
+        return run_deck(env, netlist, stop_ns, folder, "gear", body)
 
 
-def run_deck(env, netlist, stop_ns, folder, method):
+def run_deck(env, netlist, stop_ns, folder, method, body=None):
     logic = logic_link(folder, "trim_bench")
     deck = "\n".join([
         "trim: product search and threshold measurement",
@@ -178,7 +179,7 @@ def run_deck(env, netlist, stop_ns, folder, method):
         f".include {netlist or env['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'spice' / 'core.spice'}",
         f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic}\"] delay=50p",
-        f".include {ROOT / 'benches' / 'trim_body.inc'}",
+        f".include {body or ROOT / 'benches' / 'trim_body.inc'}",
         control(stop_ns),
         ".end",
         "",

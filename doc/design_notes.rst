@@ -76,6 +76,45 @@ self-times DUMP and counts the level plan in threshold steps.
   capacitors now sit beside the pair and the quad. R_in beside the window lines took 14 fF each and gave a
   44 mV baseline; the switches now face away from them. The rest were rule fixes (contact overhang, minimum
   metal area, the 5 nm grid, latch-up tap distance).
+- **Drawn core without the clear.** The first whole run with the clear had it in the schematic only, so the
+  drawn core's LVS failed (22 devices short) and the planted layout fault had nothing to catch. The clear is
+  now drawn: its three transmission gates in an NMOS and a PMOS row, each gate in two halves mirrored about
+  the axis, and the four delay cells, the NOR and the inverter in a row of their own. The NOR's B input runs
+  down to the band below its row, because its via and the output's upper via share a column. The drawn core
+  then has zero DRC errors and an LVS match (signoff run of the drawn core).
+- **Trim bench without a cell.** The faster comparator no longer uses sg13g2_buf_1, the cell lists of the trim
+  and skew benches named only the project's blocks, and the tester's code drivers are sg13g2_buf_1, so in the
+  whole run every trim sample stopped with "unknown subckt". Both lists, and the drift bench's, now name it.
+- **Phase bench under the chopper fault.** In the whole run the copy whose chopper flop is clocked on the wrong
+  DUMP edge stopped at fast_cold with a time step too small in the early copy's reset flop at a CLK edge, so
+  the fault gave no figure and was not caught. A 1 Tohm shunt on every node lets that run step on (0.35 ns of
+  chop margin for the design, -3.45 ns under the fault, signoff sim at fast_cold), and the four phase rows read
+  as before at all five corners.
+- **Operating point at the cold corners.** At slow_cold the receiver, core_law and dac benches found no
+  operating point: Newton, both gmin steppings, source stepping and the transient operating point all ended
+  with NaN on every node. We bisected the core_law deck at slow_cold, operating point only. The bias block
+  alone converges; the integrator alone, with its inputs held at 0.65 V, the DUMP state and the bias block,
+  does not; with an ideal 0.3 mA source in place of the OTA's tail it converges. In the dump state the tail
+  turns the output common mode, fed back to the inputs, into fold current, which is a positive loop inside
+  the CMFB (see the common-mode return ratio above), and the tail's conductance at 1.08 V and -40 C is the
+  likely cause. Settings that did not help: a node set of 0.6 V on IBIAS (with it ngspice crashed on the
+  bias block alone, which converges without it), gmin of 1e-10 and 1e-9, gminsteps=0 with noopiter, and node
+  shunts of 100 Gohm and 1 Tohm. A 10 Gohm shunt on every node (0.1 nA at 1 V; over a 6 ns window under 1 aC against
+  the 600 aC of a step) converges at slow_cold, and rx_mixed at tt moved by 0.013 mV with it (least margin
+  2.113 against 2.126 mV). The receiver, trim, dac, core and chain benches now set it.
+- **Time step at DUMP's falling edge.** With the operating point found, core_law at slow_cold stopped with a
+  time step of 1e-21 s at 367 ns (318 ns in a copy that saved more vectors), as the comparator's second
+  starved DUMP stage switched, and dac at 567 ns. On core_law to 400 ns, trtol 1 (the value ngspice forces in
+  the decks with the trim logic) got through for 2.2 times the timepoints and chgtol 1e-16 for 3.4 times;
+  maxord 2 did not, and reltol 1e-4 lost the operating point. core_law, core_alone and dac now set trtol 1 and give figures at slow_cold (1.63 dB and 0.96 mV) and
+  core_law at fast_cold (3.93 dB). The dac bench at fast_cold still finds no operating point: with ideal
+  resistors in place of every rsil it still ends in NaN, so the NaN comes from the transistor models, and
+  only a 100 Mohm shunt (10 nA at 1 V, too much for the DAC's sources) converged. rx_mixed at slow_cold finds
+  its operating point and stops at 1.07 us.
+- **Power-up in place of an operating point.** A VDD ramp over 5 ns with ``uic`` skips the operating point,
+  but core_law at slow_cold then read the squarer's outputs at VDD and VCM at 0.38 V at 80 ns: the bottom
+  pair's and quad's gates charge through 0.15/1 um PMOS pseudo-resistors, which at -40 C take far longer than
+  a bench can run. The AC calibration also ran at VDD = 0. It is not used.
 
 LNA
 ---
@@ -154,6 +193,16 @@ Integrator
   fast_cold none         none
   fast_hot  720          269
   ========= ============ ===========
+
+- **OTA clear.** CLEAR, the first 1 to 1.4 ns of DUMP (DUMP less its delay through four sg13g2_dlygate4sd3_1),
+  closes a transmission gate across each pair of Miller nodes (firstn and firstp, zn and zp) and one across
+  the OTA's outputs, so the compensation capacitors no longer hold the clipped state for the first stage to
+  slew back. The short between zn and zp does most of it: without the output short the same bench left 61 mV
+  at tt. With the clear, ota_recovery leaves 1.99 mV at tt, 2.56 at slow_hot, 0.80 at fast_hot, 3.74 at
+  fast_cold and 71.8 mV at slow_cold (signoff sim, each corner), against the 0.5 mV of the clipped_recovery
+  row, which stays pending. At slow_cold every transmission gate near VCM is within tens of mV of both
+  thresholds, so the clear barely conducts. rx_mixed at tt now decodes with no errors, where 4 zeros after a
+  400 mV one read as ones before (signoff sim rx_mixed tt: least margin 2.11 mV, the one margin).
 
 Threshold DAC
 -------------
@@ -482,7 +531,8 @@ What did not cut time
   0.2 mV higher and the 400 mV ones 0.9 mV higher, so the rx margins carry about 0.2 mV of integration error.
 - The dac bench at trtol 1 instead of its default of 7 gave the 32 levels within 0.15 mV and a largest step of
   1.239 mV instead of 1.278, for 2.2 times the timepoints. At trtol 14 it stopped with a time step too small at
-  59 ns.
+  59 ns. The dac deck now sets trtol 1 all the same, for the cold corners (see the time step at
+  DUMP's falling edge above).
 - A 4 ns step limit in the trim bench saved 3% of the timepoints (9,547) and moved the figures by at most
   0.013 mV. It is not used, because a coarse step can pass a self-timed DUMP edge (see the phase bench above).
 - ``.option gminsteps=0 noopiter`` found the trim bench's operating point in 626 iterations instead of 3,328,
