@@ -58,8 +58,9 @@ def half_code_null(env, vdd, folder):
     copy.write_text(with_offset(pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()))
     table = trim.simulate(env, netlist=copy, stop_ns=trim.SEARCH_STOP_NS, folder=folder)
     done_bit, _, squarer_code = trim.search_result(table, vdd)
-    records, _ = trim.bit_records(table, vdd, done_bit + 1)
-    return squarer_code, records[done_bit]["after_a"]
+    # the run ends just after TRIM_DONE's bit starts, so the last whole bit, long after the null's final code, is read
+    records, _ = trim.bit_records(table, vdd, done_bit)
+    return squarer_code, records[done_bit - 1]["after_a"]
 
 
 def trimmed(env, vdd, folder, body=None):

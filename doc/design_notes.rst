@@ -111,6 +111,14 @@ self-times DUMP and counts the level plan in threshold steps.
   resistors in place of every rsil it still ends in NaN, so the NaN comes from the transistor models, and
   only a 100 Mohm shunt (10 nA at 1 V, too much for the DAC's sources) converged. rx_mixed at slow_cold finds
   its operating point and stops at 1.07 us.
+- **Squarer null against a half-code offset and a forced code.** ``make offsets`` runs outside CI. With 90
+  extra 0.5/2 um trim fingers into outp, which put the null at 9.5 codes, the search ended on code 9 at tt and
+  at slow_hot (0.5 codes, as the review asks), and the output after window A was 3.47 mV at tt and 1.56 mV at
+  slow_hot against one planned step of 2 mV. A tt part forced to squarer code 33 instead of its own 32 moved
+  the offset before trim by 1.91 mV, against the review's 0.8 mV (signoff sim of the offsets bench at tt and
+  slow_hot). One code is 1.2 uA of the +-38 uA span, so a code moves the null by about 1.9 mV at tt, and the
+  rounding unit leaves up to half of that. 0.8 mV a code with six bits would leave a span of about +-16 uA,
+  under two sigma of the squarer's offset; five sigma at 0.8 mV a code needs about 170 codes, eight bits.
 - **Power-up in place of an operating point.** A VDD ramp over 5 ns with ``uic`` skips the operating point,
   but core_law at slow_cold then read the squarer's outputs at VDD and VCM at 0.38 V at 80 ns: the bottom
   pair's and quad's gates charge through 0.15/1 um PMOS pseudo-resistors, which at -40 C take far longer than
