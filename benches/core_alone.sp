@@ -1,6 +1,8 @@
 core_law on the drawn core alone: windows from bench drivers, comparator input pair as the load
 .include spice/bias.spice
 .include benches/stim/core_law_drive.inc
+* breakpoints every 20 ps through each burst, so the simulator resolves the carrier
+.include benches/stim/core_law_steps.inc
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}

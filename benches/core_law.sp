@@ -1,6 +1,8 @@
 core_law: integrated core output against burst amplitude, 8 to 80 mV peak differential, comparator load
 .include spice/core.spice
 .include benches/stim/core_law_drive.inc
+* breakpoints every 20 ps through each burst, so the simulator resolves the carrier
+.include benches/stim/core_law_steps.inc
 
 * SUPPLY, BIAS AND CONTROL
 vdd vdd 0 {vdd}

@@ -10,6 +10,9 @@ ibias vdd ibias dc 20u
 * ideal source for the OTA's tail it converges, so the tail's conductance in the dump loop is the likely cause.
 * A 10 Gohm shunt on every node (0.1 nA at 1 V, under 1 aC over a window against 600 aC a step) lets it finish.
 .option rshunt=1e10
+* trtol 1, as in the decks with the trim logic, where ngspice sets it: with the shunt and the default of 7
+* this deck stopped with a time step too small at 65 ns at tt.
+.option trtol=1
 vclk clk_drive 0 pulse({vdd} 0 2n 80p 80p 5.92n 25n)
 rclk clk_drive clk 50
 vrst rst_drive 0 pwl(0 0 13n 0 13.1n {vdd})

@@ -119,6 +119,20 @@ self-times DUMP and counts the level plan in threshold steps.
   slow_hot). One code is 1.2 uA of the +-38 uA span, so a code moves the null by about 1.9 mV at tt, and the
   rounding unit leaves up to half of that. 0.8 mV a code with six bits would leave a span of about +-16 uA,
   under two sigma of the squarer's offset; five sigma at 0.8 mV a code needs about 170 codes, eight bits.
+- **Square law read through coarse time steps.** core_law's bursts are 4.5 GHz carriers under a 0.7 ns
+  Gaussian, and ngspice's error control stepped through them at up to the 1 ns step limit. The readings then
+  moved with settings that should not matter. At tt the schematic core read 3.70 dB off square law in the
+  whole run before this revision's comparator, 5.35 dB with the 10 Gohm shunt and trtol 1 (whole run) and
+  6.50 dB with trtol 1 alone; the drawn core read 0.23 dB with the shunt alone, 2.63 dB with trtol 1 alone
+  and 10.24 dB with both (whole run; the others signoff sim at tt). A 20 ps step limit over the whole run gave
+  0.29 dB, reltol 1e-4 0.79 dB and trtol 0.3 2.10 dB. A PWL source on a node of its own, with a corner every
+  20 ps over three sigma either side of each burst, makes those corners breakpoints, so the carrier is
+  stepped finely and the rest of the bit is not: the schematic core then reads 0.24 dB at tt in 3.4 minutes,
+  and the drawn core 0.45 dB. The earlier notes of a law error at large bursts and an excess from the
+  integrator (the square law above 32 mV, and the figures in the two-stage OTA note) came from the coarse
+  steps. The rx and drift decks carry their pulses through the LNA, and trtol 0.5 against 1 moved their
+  readings by 0.2 mV on the weak ones and 0.9 mV on the 400 mV ones (the notes on run length), so they keep
+  the closed form alone.
 - **Power-up in place of an operating point.** A VDD ramp over 5 ns with ``uic`` skips the operating point,
   but core_law at slow_cold then read the squarer's outputs at VDD and VCM at 0.38 V at 80 ns: the bottom
   pair's and quad's gates charge through 0.15/1 um PMOS pseudo-resistors, which at -40 C take far longer than

@@ -26,25 +26,46 @@ self-timed from the comparator's decision and ends well before the next window A
 
 ## Results
 
-This revision chops the OTA, nulls the squarer and self-times DUMP, and it is not finished: several rows that
-the first receiver met are missed now, mostly because the integrator's OTA is too slow for the integrator it
-sits in (doc/design_notes.rst). The figures are from one whole `.ci/run` on a clean clone on 2026-12-22
-(72.9 minutes and 427 core-minutes on 8 cores), schematic unless the row says extracted. signoff/pending holds every row that is not met, with its reason.
+This revision chops the OTA, nulls the squarer and self-times DUMP, and it is not finished. Unless a row
+says otherwise, the figures are from one whole `.ci/run` on a clean clone on 2026-12-22 at 16:29 (55.1
+minutes and 353 core-minutes on 8 cores), on the schematic. Rows whose bench changed after that run name
+their own `signoff sim` run of the present benches. signoff/pending holds every row that is not met, with
+its reason, and doc/design_notes.rst the attempts behind each.
 
 | Row | Limit | tt | Worst corner | Run |
 |---|---|---|---|---|
-| decode_20mv | 0 errors | 0 errors, margins 4.0 and 3.2 mV | tt only | rx_weak, tt, schematic |
-| decode_mixed | 0 errors | 4 errors (zeros after a 400 mV one) | 4 errors at fast_hot, 0 at slow_hot, no operating point at slow_cold and fast_cold | rx_mixed, all corners, schematic |
-| supply_power | at most 18 mW | 9.75 mW | tt only | rx_weak, tt, schematic |
-| square_law | at most 1.5 dB | 3.70 dB | 8.84 dB (fast_cold), no operating point at slow_cold | core_law, all corners, schematic |
-| square_law, drawn | at most 1.5 dB | no figure (the 8 mV burst reads 0.005 mV below its baseline) | 5.41 dB (slow_hot); 0.23 and 0.99 dB at the fast corners | core_law on core alone, extracted |
+| decode_20mv | 0 errors | 0 errors, margins 3.96 and 3.22 mV | tt only | rx_weak, tt, schematic |
+| decode_mixed | 0 errors | 0 errors | 4 errors at fast_cold (zeros after a 400 mV one); 0 at slow_hot and fast_hot; slow_cold stops at 1.07 us | rx_mixed, all corners, schematic |
+| supply_power | at most 18 mW | 9.76 mW | tt only | rx_weak, tt, schematic |
+| square_law | at most 1.5 dB | 0.24 dB | 0.47 dB (fast_hot) | core_law with the carrier stepped at 20 ps, signoff sim at each corner, schematic |
+| square_law, drawn | at most 1.5 dB | 0.45 dB | 5.33 dB (slow_cold); 0.90 dB at fast_cold | core_law on core alone, signoff sim at each corner, extracted |
 | lna_s11 | at most -8 dB | -9.08 dB | -8.58 dB (slow_hot) | lna, all corners, schematic |
 | lna_nf | at most 5 dB | 4.24 dB | 4.72 dB (fast_hot) | lna, all corners, schematic |
-| pm_ota | at least 60 deg | 66.3 deg | 41.5 deg (slow_cold), no operating point at fast_cold | ota_loop, all corners, schematic |
-| pm_cmfb | at least 60 deg | 59.2 deg | 52.8 deg (fast_hot), no operating point at fast_cold | ota_loop, all corners, schematic |
-| dac_step | at most 2.5 mV | 1.28 mV | 1.51 mV (slow_hot), no figure at slow_cold and fast_cold | dac, all corners, schematic |
-| threshold_error | at most 1.5 mV, 30 samples | 0.03 mV without mismatch (signoff sim, tt) | 0.85 mV over 28 of 30 samples; samples 4 and 9 find no operating point | trim, tt, 30 samples, schematic |
+| pm_ota | at least 60 deg | 62.9 deg | 39.9 deg (slow_cold); fast_cold timed out | ota_loop, all corners, schematic |
+| pm_cmfb | at least 60 deg | 58.3 deg | 51.9 deg (fast_hot); fast_cold timed out | ota_loop, all corners, schematic |
+| dac_step | at most 2.5 mV | 1.23 mV | 1.52 mV (slow_hot); no operating point at fast_cold | dac, all corners, schematic |
+| threshold_error | at most 1.5 mV, 30 samples | 0.35 mV mean | 0.86 mV (sample 28) | trim, tt, 30 samples, schematic |
+| offset_before (reported) | none | 3.08 mV sigma | | trim, tt, 30 samples, schematic |
+| room_below, room_above (reported) | none | 16.7 and 12.3 mV mean | 7.0 and 3.7 mV least | trim, tt, 30 samples, schematic |
+| span goals | at least 0 | below +1.26 mV, above -3.11 mV over five sigma | | trim, tt, 30 samples, schematic |
+| reset_window | 0 | 0 | 0 at every corner | phase, all corners, schematic |
+| window_match | at most 10 ps | 0.76 ps | 3.02 ps (slow_cold) | phase, all corners, schematic |
+| ota_gain | at least 60 dB | 71.1 dB | 62.9 dB (fast_hot); fast_cold timed out | ota_loop, all corners, schematic |
+| ota_common_mode | at most 50 mV | 16.0 mV | 25.4 mV (slow_hot); fast_cold timed out | ota_loop, all corners, schematic |
+| squarer_common_mode | at most 50 mV | 4.0 mV | 42.2 mV (fast_hot) | squarer, all corners, schematic |
+| dump_clear | at least 5 ns | 11.6 ns | 6.04 ns (slow_hot) | phase, all corners, schematic |
+| chop_order | at least 0.2 ns | 0.54 ns | 0.35 ns (fast_cold) | phase, all corners, schematic |
+| clipped_recovery | at most 0.5 mV | 1.99 mV | 71.8 mV (slow_cold); 0.80 mV at fast_hot | ota_recovery, all corners, schematic |
+| comparator_memory | 0 errors | 0 | 0 at every corner | comparator, all corners, schematic |
+| comparator_speed | at most 1 ns | 0.38 ns | 0.89 ns (slow_cold) | comparator, all corners, schematic |
+| weak_margins | at least 3 mV | 3.22 mV | tt only | rx_weak, tt, schematic |
+| mixed_margins | at least 3 mV | 2.11 mV | -1.02 mV (fast_cold); 1.21 mV at slow_hot | rx_mixed, all corners, schematic |
+| core_windows | at most 0.5% | 18.4% | 13.4% at fast_hot; the other corners gave no figure in the whole run | core_windows, signoff sim at tt and the whole run, schematic |
+| quad_skew | at most 1 code | 0 codes | tt only | skew, tt, schematic |
+| ota_skew | at most 1 code | 0.5 codes | tt only | skew, tt, schematic |
+| model_agreement, logic and flow rows | | not built yet | | |
 
+The drawn core has zero DRC errors and an LVS match (signoff run of the drawn core in the same whole run).
 DAC steps read about half their drawn 2.1 mV, because the summing nodes lose half of the DAC current, and the
 weak one reads about 7 mV at the comparator (rx_weak, tt), so the three-code threshold still sits between a
 weak one and a zero at tt.
@@ -60,7 +81,8 @@ make test
 `signoff run` on every configuration in signoff/: buglerx.toml for the receiver and core.toml for the drawn
 core. `make sim` runs the whole receiver at tt and prints the decoded bits, the errors and the supply power.
 `make bench BENCH=core_law CORNER=slow_hot` runs one bench at one corner. `make drift` and `make crossings`
-run the drift samples and the crossing runs of benches/offline.toml, which are too long for CI.
+run the drift samples and the crossing runs of benches/offline.toml, which are too long for CI, and
+`make offsets` the squarer null against an offset at 9.5 codes and with a forced code.
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45, Icarus Verilog
 and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS
