@@ -382,6 +382,46 @@ The receiver's benches take about 415 core-minutes and its spec check 60 minutes
 configuration (DRC, LVS, extraction and core_law on the extracted core at five corners) adds 11 minutes. The
 whole run took 72.9 minutes and 427 core-minutes, twice the 200 core-minute budget.
 
+The whole run of 2026-12-22 at 16:29, after the shorter runs, the faster comparator and the clear, took 55.1
+minutes and 353 core-minutes of user time. Its runs, timed from the first to the last file of each run
+folder (up to four other ngspice runs shared the machine for part of it):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Core-minutes
+   * - trim
+     - 30 samples at tt
+     - 141.6 (4.7 a sample, all 30 measured)
+   * - ota_loop
+     - 5
+     - 59.3 (fast_cold ran into the 30-minute time-out)
+   * - rx_mixed
+     - 5
+     - 57.7 (slow_cold stopped at 1.07 us)
+   * - dac
+     - 5
+     - 36.0 (trtol 1)
+   * - core_law
+     - 5
+     - 17.4 (trtol 1, before the step marks)
+   * - rx_weak
+     - 1
+     - 12.3
+   * - comparator, skew, squarer, phase
+     - 5, 1, 5, 5
+     - 21.4 together
+   * - core_windows, ota_recovery, lna
+     - 5 each
+     - 3.7 together (four core_windows runs stopped early)
+   * - drawn core configuration
+     - DRC, LVS, extraction, 5 runs
+     - 24.4 in core_law (trtol 1), about 6 minutes of wall time
+
+The trim bench and ota_loop's time-out take more than the 200 core-minute budget between them.
+
 Timepoints and run length
 -------------------------
 

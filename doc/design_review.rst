@@ -184,7 +184,8 @@ reviewer. The table keeps both readings.
        window A. The threshold DAC keeps BITCLK.
      - the trim bench at tt (the null ends with 0.3 mV after window A); a run with the null placed at 9.5
        codes at tt and slow_hot
-     - trim bench yes; the 9.5-code run no (listed)
+     - yes; the 9.5-code run is make offsets, outside CI (code 9 at both corners, 3.47 mV after window A
+       at tt, listed)
    * - W2
      - TRIM_EN raised at the release started the threshold search while window B was still held, so four
        threshold bits were decided on window A.
@@ -200,7 +201,7 @@ reviewer. The table keeps both readings.
      - Six trim bits and a half-step rounding unit during the null.
      - drift bench prints the squarer code at 27 C and at each temperature; a tt sample forced to the adjacent
        squarer code
-     - drift bench yes; forced-code run no (listed)
+     - yes; the forced-code run is make offsets, outside CI (1.91 mV, listed)
    * - W4
      - At the least step of 1.7 mV a weak one of 5.5 steps left a one margin of 2.75 mV.
      - medium
