@@ -422,6 +422,10 @@ folder (up to four other ngspice runs shared the machine for part of it):
 
 The trim bench and ota_loop's time-out take more than the 200 core-minute budget between them.
 
+The whole run of 18:17, with the core_law step marks and nothing else on the machine, took 55.8 minutes and
+377 core-minutes of user time: trim 143.0, ota_loop 53.0, rx_mixed 52.2, dac 31.3, core_law 18.4, rx_weak
+10.8, the other receiver benches 28.5, and core_law on the drawn core 34.9 core-minutes, timed as above.
+
 Timepoints and run length
 -------------------------
 

@@ -27,9 +27,9 @@ self-timed from the comparator's decision and ends well before the next window A
 ## Results
 
 This revision chops the OTA, nulls the squarer and self-times DUMP, and it is not finished. Unless a row
-says otherwise, the figures are from one whole `.ci/run` on a clean clone on 2026-12-22 at 16:29 (55.1
-minutes and 353 core-minutes on 8 cores), on the schematic. Rows whose bench changed after that run name
-their own `signoff sim` run of the present benches. signoff/pending holds every row that is not met, with
+says otherwise, the figures are from one whole `.ci/run` on a clean clone on 2026-12-22 at 18:17 (55.8
+minutes and 377 core-minutes of user time on 8 cores), on the schematic; both configurations ended SIGNOFF
+OPEN. signoff/pending holds every row that is not met, with
 its reason, and doc/design_notes.rst the attempts behind each.
 
 | Row | Limit | tt | Worst corner | Run |
@@ -37,8 +37,8 @@ its reason, and doc/design_notes.rst the attempts behind each.
 | decode_20mv | 0 errors | 0 errors, margins 3.96 and 3.22 mV | tt only | rx_weak, tt, schematic |
 | decode_mixed | 0 errors | 0 errors | 4 errors at fast_cold (zeros after a 400 mV one); 0 at slow_hot and fast_hot; slow_cold stops at 1.07 us | rx_mixed, all corners, schematic |
 | supply_power | at most 18 mW | 9.76 mW | tt only | rx_weak, tt, schematic |
-| square_law | at most 1.5 dB | 0.24 dB | 0.47 dB (fast_hot) | core_law with the carrier stepped at 20 ps, signoff sim at each corner, schematic |
-| square_law, drawn | at most 1.5 dB | 0.45 dB | 5.33 dB (slow_cold); 0.90 dB at fast_cold | core_law on core alone, signoff sim at each corner, extracted |
+| square_law | at most 1.5 dB | 0.24 dB | 0.47 dB (fast_hot) | core_law with the carrier stepped at 20 ps, all corners, schematic |
+| square_law, drawn | at most 1.5 dB | 0.45 dB | 5.33 dB (slow_cold); 0.90 dB at fast_cold | core_law on core alone, all corners, extracted |
 | lna_s11 | at most -8 dB | -9.08 dB | -8.58 dB (slow_hot) | lna, all corners, schematic |
 | lna_nf | at most 5 dB | 4.24 dB | 4.72 dB (fast_hot) | lna, all corners, schematic |
 | pm_ota | at least 60 deg | 62.9 deg | 39.9 deg (slow_cold); fast_cold timed out | ota_loop, all corners, schematic |
@@ -60,12 +60,12 @@ its reason, and doc/design_notes.rst the attempts behind each.
 | comparator_speed | at most 1 ns | 0.38 ns | 0.89 ns (slow_cold) | comparator, all corners, schematic |
 | weak_margins | at least 3 mV | 3.22 mV | tt only | rx_weak, tt, schematic |
 | mixed_margins | at least 3 mV | 2.11 mV | -1.02 mV (fast_cold); 1.21 mV at slow_hot | rx_mixed, all corners, schematic |
-| core_windows | at most 0.5% | 18.4% | 13.4% at fast_hot; the other corners gave no figure in the whole run | core_windows, signoff sim at tt and the whole run, schematic |
+| core_windows | at most 0.5% | 18.4% | 22.4% (slow_hot); 13.3% at fast_hot; no figure at slow_cold and fast_cold | core_windows, all corners, schematic |
 | quad_skew | at most 1 code | 0 codes | tt only | skew, tt, schematic |
 | ota_skew | at most 1 code | 0.5 codes | tt only | skew, tt, schematic |
 | model_agreement, logic and flow rows | | not built yet | | |
 
-The drawn core has zero DRC errors and an LVS match (signoff run of the drawn core in the same whole run).
+The drawn core has zero DRC errors and an LVS match, and both planted faults are caught (the same whole run).
 DAC steps read about half their drawn 2.1 mV, because the summing nodes lose half of the DAC current, and the
 weak one reads about 7 mV at the comparator (rx_weak, tt), so the three-code threshold still sits between a
 weak one and a zero at tt.
