@@ -5,12 +5,9 @@ dac: threshold DAC steps at the comparator input, codes 0 to 31 with the input a
 * SUPPLY, BIAS AND CONTROL
 vdd vdd 0 {vdd}
 ibias vdd ibias dc 20u
-* At slow_cold ngspice found no operating point (Newton, gmin and source stepping all ended in NaN); with an
-* ideal source for the OTA's tail it converges, so the tail's conductance in the dump loop is the likely cause.
-* A 10 Gohm shunt on every node (0.1 nA at 1 V, under 1 aC over a window against 600 aC a step) lets it finish.
+* 10 Gohm on every node finds the operating point at slow_cold (design notes, operating point at the cold corners)
 .option rshunt=1e10
-* trtol 1, as in the decks with the trim logic, where ngspice sets it: with the default of 7 the cold corners
-* stopped with a time step too small on DUMP's slow falling edge.
+* trtol 1, as ngspice sets in the decks with the logic, steps through DUMP's slow edge (design notes, time step at DUMP's falling edge)
 .option trtol=1
 vclk clk_drive 0 pulse({vdd} 0 2n 80p 80p 5.92n 25n)
 rclk clk_drive clk 50

@@ -5,9 +5,7 @@ ota_recovery: differential output left after dumping a clipped integrator
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 iref vdd ibias 20u
-* At slow_cold ngspice found no operating point (Newton, gmin and source stepping all ended in NaN); with an
-* ideal source for the OTA's tail it converges, so the tail's conductance in the dump loop is the likely cause.
-* A 10 Gohm shunt on every node (0.1 nA at 1 V, under 1 aC over a window against 600 aC a step) lets it finish.
+* 10 Gohm on every node finds the operating point at slow_cold (design notes, operating point at the cold corners)
 .option rshunt=1e10
 xbias ibias ib_lna ib_sq ib_int ib_dac vcm vdd 0 bias
 vlna ib_lna 0 0.6
