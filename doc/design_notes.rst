@@ -110,7 +110,10 @@ self-times DUMP and counts the level plan in threshold steps.
   core_law at fast_cold (3.93 dB). The dac bench at fast_cold still finds no operating point: with ideal
   resistors in place of every rsil it still ends in NaN, so the NaN comes from the transistor models, and
   only a 100 Mohm shunt (10 nA at 1 V, too much for the DAC's sources) converged. rx_mixed at slow_cold finds
-  its operating point and stops at 1.07 us.
+  its operating point and stops at 1.07 us. With the shunt, core_law and core_windows also stopped at tt (at 65 ns)
+  under the default trtol of 7, so core_windows sets trtol 1 too (18.4% at tt, as before). The same shunt in
+  ota_loop left its tt figures unchanged but still ran past 25 minutes at fast_cold, so ota_loop keeps its
+  1 Tohm shunt and fast_cold stays open.
 - **Squarer null against a half-code offset and a forced code.** ``make offsets`` runs outside CI. With 90
   extra 0.5/2 um trim fingers into outp, which put the null at 9.5 codes, the search ended on code 9 at tt and
   at slow_hot (0.5 codes, as the review asks), and the output after window A was 3.47 mV at tt and 1.56 mV at
@@ -133,6 +136,9 @@ self-times DUMP and counts the level plan in threshold steps.
   steps. The rx and drift decks carry their pulses through the LNA, and trtol 0.5 against 1 moved their
   readings by 0.2 mV on the weak ones and 0.9 mV on the 400 mV ones (the notes on run length), so they keep
   the closed form alone.
+- **Squarer null runs read past their end.** The first offsets runs stopped with "only 12 bit starts after
+  reset, 13 needed": the search run ends 3 ns after TRIM_DONE's bit starts, and the bench read that bit, which
+  has no end in the run. It now reads the bit before, long after the null's final code.
 - **Power-up in place of an operating point.** A VDD ramp over 5 ns with ``uic`` skips the operating point,
   but core_law at slow_cold then read the squarer's outputs at VDD and VCM at 0.38 V at 80 ns: the bottom
   pair's and quad's gates charge through 0.15/1 um PMOS pseudo-resistors, which at -40 C take far longer than
