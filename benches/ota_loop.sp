@@ -66,6 +66,11 @@ vstrobe strobe 0 0
 .nodeset v(bsump)=0.65 v(bsumn)=0.65 v(coutp)=0.65 v(coutn)=0.65
 
 .control
+* At fast_cold Newton, gmin and source stepping all end in NaN in the dump state, which a transient of the
+* same circuit holds stably. The last fallback, a transient operating point, then steps 1 ns over 10 us,
+* which settles the squarer's pseudo-resistor gates (3 us left its outputs 0.7 mV off). Corners whose
+* operating point converges never reach it.
+optran 1 1 1 1n 10u 0
 
 * LOOP GAIN IN EACH STATE
 * chop high is the A state; the dump is read in both, although it happens only in B

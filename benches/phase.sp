@@ -41,8 +41,9 @@ cld2 dump2 0 40f
 .meas tran sync_late when v(sync2)='vdd/2' rise=1
 .meas tran b_early when v(wb1)='vdd/2' rise=1
 .meas tran b_late when v(wb2)='vdd/2' rise=1
-.meas tran width_a trig v(wa2) val='vdd/2' rise=2 targ v(wa2) val='vdd/2' fall=2
-.meas tran width_b trig v(wb2) val='vdd/2' rise=2 targ v(wb2) val='vdd/2' fall=2
+* window A conducts through reset, so both widths are read on the first window of each kind after 100 ns
+.meas tran width_a trig v(wa2) val='vdd/2' rise=1 td=100n targ v(wa2) val='vdd/2' fall=1 td=100n
+.meas tran width_b trig v(wb2) val='vdd/2' rise=1 td=100n targ v(wb2) val='vdd/2' fall=1 td=100n
 * window A is the first full CLK low phase after the synchronized release, so window B opens 44 ns after it
 .meas tran misplaced param='((b_early-sync_early)<40n || (b_early-sync_early)>48n) + ((b_late-sync_late)<40n || (b_late-sync_late)>48n)'
 .meas tran window_mismatch_ps param='1e12*abs(width_a-width_b)'

@@ -18,11 +18,15 @@ xclkb clk_n clk vdd vss sg13g2_inv_1
 xlast was_a was_b clk_n next_a run vdd vss sg13g2_dfrbp_1
 
 * WINDOWS
+* While RST_N is low the window clock stays low, so window A conducts and the summing nodes reach the squarer
+* through R_in as well as through DUMP. With DUMP alone the dump loop sets them, and at fast_cold ngspice
+* found no operating point in that state. Both windows take the gated clock, so their edges stay equal.
+xclkw clk_w clk rst_n vdd vss sg13g2_and2_1
 * a three-input gate like window B's, so the two windows have the same edges
 xtie0 zero vdd vss sg13g2_tielo
-xwa win_a_raw clk next_b zero vdd vss sg13g2_nor3_1
+xwa win_a_raw clk_w next_b zero vdd vss sg13g2_nor3_1
 * hold_b keeps window B open while the trim logic nulls the squarer on window A alone
-xwb win_b_raw clk next_a hold_b vdd vss sg13g2_nor3_1
+xwb win_b_raw clk_w next_a hold_b vdd vss sg13g2_nor3_1
 xwabuf win_a win_a_raw vdd vss sg13g2_buf_4
 xwbbuf win_b win_b_raw vdd vss sg13g2_buf_4
 
