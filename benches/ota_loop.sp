@@ -67,10 +67,10 @@ vstrobe strobe 0 0
 
 .control
 * At fast_cold Newton, gmin and source stepping all end in NaN in the dump state, which a transient of the
-* same circuit holds stably. The last fallback, a transient operating point, then steps 1 ns over 10 us,
-* which settles the squarer's pseudo-resistor gates (3 us left its outputs 0.7 mV off). Corners whose
-* operating point converges never reach it.
-optran 1 1 1 1n 10u 0
+* same circuit holds stably. The last fallback, a transient operating point, then steps 5 ns over 10 us,
+* which settles the squarer's pseudo-resistor gates (500 ns left its outputs 84 mV off; 1 ns steps gave the
+* same point, 10 ns steps failed). Corners whose operating point converges never reach it.
+optran 1 1 1 5n 10u 0
 
 * LOOP GAIN IN EACH STATE
 * chop high is the A state; the dump is read in both, although it happens only in B

@@ -23,7 +23,8 @@ xcmp outp outn strobe 0 rx_data done dump_cmp vdd 0 comparator
 .param tclip = 40n
 vdump dump 0 pwl(0 {vdd} 30n {vdd} 30.1n 0 {tclip} 0 {tclip+0.1n} {vdd} {tclip+tdump} {vdd} {tclip+tdump+0.1n} 0)
 vwb win_b 0 pwl(0 0 31n 0 31.1n {vdd} 37n {vdd} 37.1n 0)
-vwa win_a 0 0
+* window A conducts through the first DUMP, as in the receiver's reset, so the operating point has R_in
+vwa win_a 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 vchop chop 0 0
 vstrobe strobe 0 0
 

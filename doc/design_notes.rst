@@ -143,6 +143,50 @@ self-times DUMP and counts the level plan in threshold steps.
   but core_law at slow_cold then read the squarer's outputs at VDD and VCM at 0.38 V at 80 ns: the bottom
   pair's and quad's gates charge through 0.15/1 um PMOS pseudo-resistors, which at -40 C take far longer than
   a bench can run. The AC calibration also ran at VDD = 0. It is not used.
+- **No operating point at fast_cold with the windows closed.** The dac bench at fast_cold found no operating
+  point (NaN on every node) with CLK high at time zero, and converged with CLK low. In reset with CLK high both
+  windows are closed, so the summing nodes reach the rest of the circuit only through the dump switches and the
+  OTA in unity feedback. That state exists and holds: started from the node voltages of the window-A state,
+  Newton converges in it, and a transient of it kicked by 1 uA for 2 ns returns to within 0.1 uV (fast_cold,
+  integrator, squarer, bias and comparator, operating point only). From ngspice's own start it ends in NaN, and
+  the same happens with any load on the outputs (a 0.15/10 um diode, or the comparator's input pair), with gmin
+  up to 1e-9, gmin or source stepping of 50 to 100 steps, itl1 of 1000, or 10 Mohm from each summing node to
+  VCM; only a 1 Gohm shunt on every node helped in the small circuit and not in ota_loop. The phase block now
+  gates the windows' clock with RST_N, so window A conducts for as long as RST_N is low and the summing nodes
+  see R_in at the operating point; after the release the windows follow CLK as before, and RUN still holds
+  DUMP for two more CLK edges. The dac bench at fast_cold then reads a largest step of 1.213 mV (signoff sim at
+  fast_cold). The phase bench's window widths are now read after 100 ns, because window A no longer toggles in
+  reset.
+- **ota_loop at fast_cold.** ota_loop sets its states with ideal sources, and in the dump states the
+  operating point failed as above, so each of its analyses retried Newton, gmin and source stepping and the
+  run met CI's 30-minute time-out. Its control block now falls back on a transient operating point that steps
+  5 ns over 10 us; 500 ns left the squarer's outputs 84 mV off, 3 us within 7 uV, and 1 ns steps over
+  10 us gave the same point within 1 uV, while 10 ns steps failed. Corners whose operating point converges
+  never reach it, and tt reads as before (58.2956 degrees of CMFB margin in both). At fast_cold it now reads
+  53.6 degrees of differential margin, 45.2 of CMFB margin, 73.8 dB of A0 and 8.0 mV of output common-mode
+  error (signoff sim at fast_cold, 1 ns steps).
+- **A decision at the release.** In reset the strobe flop's was_b output was high, so STROBE followed CLK,
+  and as RUN rose with CLK high the comparator decided on the held integrator's balanced outputs and started a
+  DUMP that no window preceded. That DUMP also clocked the chopper flop. was_b is now the flop's Q, fed from
+  next_b, so it is low in reset and the first strobe follows the first window B. The trim logic ignored that
+  DUMP (its parity acts only after the first BITCLK), so the search is unchanged.
+- **DUMP from a bias current, tried and taken out.** The DUMP timer's starved stages are NMOS of 0.3/4 um
+  with the full supply on their gates, so DUMP lasts 3.8 ns at fast_cold and 11.6 ns at slow_hot (phase
+  bench, whole run of 18:17). The clipped integrator's residue falls with the DUMP length as a tail of about
+  1.2 ns: held for 30 ns at tt, ota_recovery read 545 mV after 1 ns, 98 after 2, 4.4 after 5, 0.62 after 8,
+  0.11 after 10 and 0.003 mV after 15 ns (signoff sim at tt, a copy of the bench). Each stage was made to
+  discharge its 41 fF through a copy of a 5 uA branch of the bias block (a new bias output and comparator
+  pin), so that its delay is C times the inverter threshold over that current. DUMP then lasted 9.7 ns at tt
+  and 9.2 (fast_hot) to 11.8 ns (slow_cold), 6.0 ns before window A at slow_cold, and ota_recovery, held for
+  the shortest DUMP of each supply, read 0.16 mV at tt, 0.010 at fast_cold, 0.003 at fast_hot, 2.35 at
+  slow_hot and 61.7 mV at slow_cold (phase and ota_recovery, signoff sim at each corner). But ngspice stopped
+  with a time step too small near the end of a DUMP: rx_mixed at fast_cold at 116 ns with the switch between
+  the timing node and the source, at 219 ns with the switch at the rail, at 570 ns with 5 fF wire loads on the
+  nodes between them, at 419 ns with a 150 fF capacitor on the bias node as well, and at 120 to 271 ns with a
+  100 kohm filter, an ideal 5 uA source, or 0.5/4 um sources; the dac bench stopped at tt and at fast_cold, and
+  trim samples at tt in both methods. The same decks with the supply-starved stages ran to the end. The timer
+  was taken out again, so clipped_recovery keeps the figures of the whole run; a timer that holds DUMP near
+  10 ns at every corner and that ngspice steps through is left for the next revision.
 
 LNA
 ---

@@ -13,9 +13,11 @@ xsync2 run run_n clk sync1 rst_n vdd vss sg13g2_dfrbp_1
 * coming low phase is window B
 xtoggle next_b next_a clk next_a run vdd vss sg13g2_dfrbp_1
 
-* held from the start of each window to the start of the next, so STROBE never sees it move while CLK is high
+* held from the start of each window to the start of the next, so STROBE never sees it move while CLK is high.
+* was_b is the flop's Q, so it is low in reset and no strobe reaches the comparator as RUN rises with CLK
+* high: that decision, on the balanced outputs of the held integrator, gave a DUMP at the release.
 xclkb clk_n clk vdd vss sg13g2_inv_1
-xlast was_a was_b clk_n next_a run vdd vss sg13g2_dfrbp_1
+xlast was_b was_a clk_n next_b run vdd vss sg13g2_dfrbp_1
 
 * WINDOWS
 * While RST_N is low the window clock stays low, so window A conducts and the summing nodes reach the squarer
