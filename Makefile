@@ -68,7 +68,7 @@ CROSS_BENCHES := lna squarer ota_loop phase core_windows
 crossings: logic
 	@for corner in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do \
 	  echo "== $$bench $$corner"; signoff sim benches/offline.toml $$bench --corner $$corner --samples 0 \
-	  | grep -E '^(row|$$bench)'; done; done
+	  | grep -E "^(row|$$bench)"; done; done
 
 # DRIFT RUNS
 # Ten mismatch samples trimmed at 27 C and 1.2 V, each decoded at -40 and 85 C at both supply limits, outside CI.
