@@ -187,6 +187,31 @@ self-times DUMP and counts the level plan in threshold steps.
   trim samples at tt in both methods. The same decks with the supply-starved stages ran to the end. The timer
   was taken out again, so clipped_recovery keeps the figures of the whole run; a timer that holds DUMP near
   10 ns at every corner and that ngspice steps through is left for the next revision.
+- **Drift of a trimmed part.** ``make drift`` (10 mismatch samples, trimmed at 27 C and 1.2 V, then W 0 W 0
+  at 1.08 V and W 0 W 0 after a step to 1.32 V, at -40 and at 85 C, signoff sim of commit e01be65) now finds
+  the operating point at -40 C as well, but every sample fails: 1 to 6 errors a sample, least margins from
+  -3.0 to -59.4 mV against 3 mV, trim codes 17 to 27. The squarer null reruns after each reset and lands on the
+  code found at 27 C or the next one. Two failures show in the readings at the strobe. At the low
+  supply a 20 mV one and a zero differ by only about 7 mV at the comparator, and the level between them moves
+  by 5 to 10 mV from 27 C to -40 or 85 C (sample 2 at -40 C: ones +6.3 and +6.0, zeros -1.0 and -1.0 mV; sample 7:
+  ones -8.4 and -8.3, zeros -10.2 and -10.1 mV), so the code trimmed at 27 C no longer sits between them. After
+  the step to 1.32 V every bit of sample 7 at -40 C reads +24 to +59 mV, ones and zeros alike, so the supply
+  step itself moves the integrator's output by tens of millivolts for several bits. A zero-to-one spacing of
+  about 7 mV cannot hold a threshold trimmed at one temperature; the level plan's 8 steps at tt, and a
+  common-mode path that holds the summing nodes through a supply step, are what the row needs. drift_row stays
+  in signoff/pending.
+- **Crossing runs.** ``make crossings`` ran each block's shortest bench at the four crossings of
+  benches/offline.toml (ss at 1.32 V and -40 C, ff at 1.08 V and 85 C, ff MOS with wcs passives at 1.08 V and
+  85 C, ss MOS with bcs passives at 1.32 V and -40 C; signoff sim of commit e01be65, squarer, phase and
+  core_windows repeated one run folder a corner because the make target keeps only the last). The lna bench
+  meets both rows at all four (S11 -8.24 to -9.59 dB, noise figure 3.62 to 4.93 dB). The squarer follows square
+  law within 0.07 dB with its output common mode 14 to 20 mV from VCM. The phase bench places window A first
+  after every release, the windows match within 1.52 ps, DUMP lasts 4.98 to 8.47 ns and ends 9.8 to 13.3 ns
+  before window A, and the chopper keeps 0.51 ns. ota_loop reads a differential margin of 60.4, 62.9 and 60.8
+  degrees and 44.8 degrees with ss MOS and bcs passives, and a CMFB margin of 63.1 at ss and 1.32 V, 50.0 at ff
+  and 1.08 V, 59.8 with wcs passives and 47.2 degrees with bcs passives. core_windows reads 18.1, 17.5, 17.4
+  and 16.3%, as at the five corners. No block stops working at a crossing; the misses are those of pm_ota,
+  pm_cmfb and core_windows at the corners, and they are listed with them in signoff/pending.
 
 LNA
 ---
