@@ -137,7 +137,7 @@ def check_log(path):
         raise BenchError(f"ngspice failed, see {path}")
 
 
-def control(stop_ns):
+def control(stop_ns, max_step_ns=1.0):
     # ngspice runs a deck with XSPICE devices at trtol 1 whatever .option says. A looser set xtrtol moved the
     # squarer null and the threshold figures, so the deck keeps the default.
     saved = VECTORS.replace("cmp_p cmp_n", "outp outn")
@@ -146,7 +146,7 @@ def control(stop_ns):
         "set wr_vecnames",
         "set wr_singlescale",
         f"save {saved}",
-        f"tran 0.2n {stop_ns:g}n 0 1n",
+        f"tran 0.2n {stop_ns:g}n 0 {max_step_ns:g}n",
         "let cmp_p = v(outp)",
         "let cmp_n = v(outn)",
         f"wrdata trim.txt {VECTORS}",
@@ -159,7 +159,9 @@ def simulate(env, netlist=None, stop_ns=STOP_NS, folder=None, body=None):
     by default) and returns its table.
 
     The trapezoidal method takes about a quarter fewer timepoints than gear here and gave the same bit
-    readings within 0.02 mV at tt; a run it cannot finish is repeated with gear.
+    readings within 0.02 mV at tt; a run it cannot finish is repeated with gear, and a run that gear cannot
+    finish either with the trapezoidal method at a 0.5 ns step limit (mismatch sample 3 stopped at the end of a
+    DUMP in both of the first two).
     """
     folder = pathlib.Path(folder or env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
@@ -167,10 +169,14 @@ def simulate(env, netlist=None, stop_ns=STOP_NS, folder=None, body=None):
         return run_deck(env, netlist, stop_ns, folder, "trap", body)
     except BenchError as error:
         print(f"trapezoidal run failed ({error}), repeated with gear")
+    try:
         return run_deck(env, netlist, stop_ns, folder, "gear", body)
+    except BenchError as error:
+        print(f"gear run failed ({error}), repeated with the trapezoidal method at a 0.5 ns step limit")
+        return run_deck(env, netlist, stop_ns, folder, "trap", body, max_step_ns=0.5)
 
 
-def run_deck(env, netlist, stop_ns, folder, method, body=None):
+def run_deck(env, netlist, stop_ns, folder, method, body=None, max_step_ns=1.0):
     logic = logic_link(folder, "trim_bench")
     deck = "\n".join([
         "trim: product search and threshold measurement",
@@ -180,7 +186,7 @@ def run_deck(env, netlist, stop_ns, folder, method, body=None):
         f".include {ROOT / 'spice' / 'core.spice'}",
         f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic}\"] delay=50p",
         f".include {body or ROOT / 'benches' / 'trim_body.inc'}",
-        control(stop_ns),
+        control(stop_ns, max_step_ns),
         ".end",
         "",
     ])

@@ -200,6 +200,13 @@ self-times DUMP and counts the level plan in threshold steps.
   about 7 mV cannot hold a threshold trimmed at one temperature; the level plan's 8 steps at tt, and a
   common-mode path that holds the summing nodes through a supply step, are what the row needs. drift_row stays
   in signoff/pending.
+- **Trim sample stopped at the end of a DUMP.** In the whole run of 23:54 trim sample 3 stopped with a time
+  step too small in the trapezoidal run and then in the gear run at 315 ns, at the end of a DUMP, so
+  threshold_error had no figure for it and the receiver's configuration ended SIGNOFF FAIL. It ran to its end
+  in the whole run of 18:17, before window A was made to conduct in reset. Gear at a 0.5 ns step limit stopped
+  at the same point; the trapezoidal method at a 0.5 ns step limit ran to the end and read a threshold error of
+  0.166 mV, an offset before trim of -10.28 mV, and rooms of 28.25 mV below and 3.83 mV above (a copy of its
+  deck). The trim bench now repeats a run that both methods stop with that third setting.
 - **Crossing runs.** ``make crossings`` ran each block's shortest bench at the four crossings of
   benches/offline.toml (ss at 1.32 V and -40 C, ff at 1.08 V and 85 C, ff MOS with wcs passives at 1.08 V and
   85 C, ss MOS with bcs passives at 1.32 V and -40 C; signoff sim of commit e01be65, squarer, phase and
@@ -212,6 +219,41 @@ self-times DUMP and counts the level plan in threshold steps.
   and 1.08 V, 59.8 with wcs passives and 47.2 degrees with bcs passives. core_windows reads 18.1, 17.5, 17.4
   and 16.3%, as at the five corners. No block stops working at a crossing; the misses are those of pm_ota,
   pm_cmfb and core_windows at the corners, and they are listed with them in signoff/pending.
+
+Rows open after this revision
+-----------------------------
+
+Each row below is still missed at some corner. The figures are from the whole run of 2026-12-22 at 23:54 (commit 2e0395e) unless they name
+another run; the attempts are the notes above and in the sections that follow, in the order they were made.
+
+- **decode_mixed and mixed_margins.** Best: no errors at tt, slow_hot and fast_hot, 4 at fast_cold (zeros
+  after a 400 mV one, zero margin -0.80 mV); least margin 1.99 mV at tt; slow_cold now runs to its end with no errors (least margin 1.98 mV), and slow_hot's least margin is 0.30 mV. Attempts: the
+  OTA clear (tt went from 4 errors to none, fast_cold kept 4); DUMP from a bias current (recovery within
+  0.01 mV at fast_cold, but ngspice stopped in the rx decks, taken out); a gain stage in the LNA for the level
+  plan (16.7 dB but a noise figure of 5.19 dB, not kept). The zeros fail because the integrator keeps 3.7 to
+  4.4 mV of a clipped window after fast_cold's 3.8 ns DUMP (ota_recovery).
+- **pm_ota.** Best: 62.9 degrees at tt, 39.9 at slow_cold and 53.6 at fast_cold. Attempts: shorter fold
+  sources with output capacitors (53 to 62 degrees); an input chopper three times wider (slow_cold from 16 to
+  26 degrees, not kept); cascode compensation into the fold node (unstable); a Miller OTA with a strong output
+  stage (61 degrees at tt, 41 to 51 at fast_cold, and A0 under 60 dB at slow_hot and fast_hot). At slow_cold
+  the switches near VCM lag 14 to 38 degrees at 100 MHz.
+- **pm_cmfb.** Best: 58.3 degrees at tt and 45.2 at fast_cold. Attempts: the first CMFB through the NMOS
+  sinks (a pole near 500 MHz); a CMFB diode onto the PMOS fold sources (47 degrees); shorter CMFB devices
+  (59.9 degrees at tt). The common-mode return ratio of the dump state holds a positive loop through the
+  tail's output conductance, so its reading is not a plain margin; a common-mode loop closed around each stage
+  is the proposed next step.
+- **core_windows.** Best: 19.5% at tt, 13.3% at fast_hot. Attempts: the single-stage OTA behind the same choppers (11.6%, but
+  40 to 45 dB of gain); the two-stage Miller OTA (18.4%); a Miller OTA with a strong output stage, whose window
+  loop crossed at 63 MHz instead of 36 MHz, not kept for its gain and margins. The charge of window B has not
+  reached C_f at the strobe.
+- **clipped_recovery.** Best: 2.01 mV at tt and 72.1 mV at slow_cold. Attempts: none (9.6 mV at tt); the clear
+  of the Miller nodes without the output short (61 mV at tt) and with it (1.99 mV); DUMP from a bias current
+  (0.16 mV at tt, taken out because ngspice stopped at DUMP's end).
+- **square_law of the drawn core.** Best: 0.45 dB at tt and 5.33 dB at slow_cold (extracted). Attempts: the
+  coupling capacitors moved beside the pair and the quad, R_in moved away from the window lines, and the bursts
+  stepped at 20 ps; each cut the error at tt and the other corners, none at slow_cold, where the drawn
+  squarer's gain falls to about half. No attempt aimed at slow_cold alone has been made.
+- **drift_margins and drift_errors** (outside CI). See the drift of a trimmed part above.
 
 LNA
 ---

@@ -27,40 +27,41 @@ self-timed from the comparator's decision and ends well before the next window A
 ## Results
 
 This revision chops the OTA, nulls the squarer and self-times DUMP, and it is not finished. Unless a row
-says otherwise, the figures are from one whole `.ci/run` on a clean clone on 2026-12-22 at 18:17 (55.8
-minutes and 377 core-minutes of user time on 8 cores), on the schematic; both configurations ended SIGNOFF
-OPEN. signoff/pending holds every row that is not met, with
-its reason, and doc/design_notes.rst the attempts behind each.
+says otherwise, the figures are from one whole `.ci/run` on a clean clone on 2026-12-22 at 23:54 (commit
+2e0395e), on the schematic. That run's receiver configuration ended SIGNOFF FAIL only because trim sample 3
+gave no figure, which the pending list now holds; the run that confirms it is named in doc/design_notes.rst.
+signoff/pending holds every row that is not met, with its reason, and doc/design_notes.rst the attempts behind
+each (rows open after this revision).
 
 | Row | Limit | tt | Worst corner | Run |
 |---|---|---|---|---|
-| decode_20mv | 0 errors | 0 errors, margins 3.96 and 3.22 mV | tt only | rx_weak, tt, schematic |
-| decode_mixed | 0 errors | 0 errors | 4 errors at fast_cold (zeros after a 400 mV one); 0 at slow_hot and fast_hot; slow_cold stops at 1.07 us | rx_mixed, all corners, schematic |
+| decode_20mv | 0 errors | 0 errors, least margin 3.48 mV | tt only | rx_weak, tt, schematic |
+| decode_mixed | 0 errors | 0 errors | 4 errors at fast_cold (zeros after a 400 mV one); 0 at slow_cold, slow_hot and fast_hot | rx_mixed, all corners, schematic |
 | supply_power | at most 18 mW | 9.76 mW | tt only | rx_weak, tt, schematic |
-| square_law | at most 1.5 dB | 0.24 dB | 0.47 dB (fast_hot) | core_law with the carrier stepped at 20 ps, all corners, schematic |
+| square_law | at most 1.5 dB | 0.34 dB | 0.70 dB (slow_hot) | core_law with the carrier stepped at 20 ps, all corners, schematic |
 | square_law, drawn | at most 1.5 dB | 0.45 dB | 5.33 dB (slow_cold); 0.90 dB at fast_cold | core_law on core alone, all corners, extracted |
 | lna_s11 | at most -8 dB | -9.08 dB | -8.58 dB (slow_hot) | lna, all corners, schematic |
 | lna_nf | at most 5 dB | 4.24 dB | 4.72 dB (fast_hot) | lna, all corners, schematic |
-| pm_ota | at least 60 deg | 62.9 deg | 39.9 deg (slow_cold); fast_cold timed out | ota_loop, all corners, schematic |
-| pm_cmfb | at least 60 deg | 58.3 deg | 51.9 deg (fast_hot); fast_cold timed out | ota_loop, all corners, schematic |
-| dac_step | at most 2.5 mV | 1.23 mV | 1.52 mV (slow_hot); no operating point at fast_cold | dac, all corners, schematic |
-| threshold_error | at most 1.5 mV, 30 samples | 0.35 mV mean | 0.86 mV (sample 28) | trim, tt, 30 samples, schematic |
-| offset_before (reported) | none | 3.08 mV sigma | | trim, tt, 30 samples, schematic |
-| room_below, room_above (reported) | none | 16.7 and 12.3 mV mean | 7.0 and 3.7 mV least | trim, tt, 30 samples, schematic |
-| span goals | at least 0 | below +1.26 mV, above -3.11 mV over five sigma | | trim, tt, 30 samples, schematic |
+| pm_ota | at least 60 deg | 62.9 deg | 39.9 deg (slow_cold); 53.6 deg at fast_cold | ota_loop, all corners, schematic |
+| pm_cmfb | at least 60 deg | 58.3 deg | 45.2 deg (fast_cold); 51.9 deg at fast_hot | ota_loop, all corners, schematic |
+| dac_step | at most 2.5 mV | 1.26 mV | 1.56 mV (slow_hot) | dac, all corners, schematic |
+| threshold_error | at most 1.5 mV, 30 samples | 0.34 mV mean of 29 | 0.88 mV; sample 3 stopped with a time step too small and has no figure | trim, tt, 30 samples, schematic |
+| offset_before (reported) | none | 2.66 mV sigma of 29 samples | | trim, tt, schematic |
+| room_below, room_above (reported) | none | 16.4 and 12.7 mV mean of 29 | 6.7 and 7.8 mV least | trim, tt, schematic |
+| span goals | at least 0 | below +3.1 mV, above -0.6 mV over five sigma of 29 samples (computed from the bench's figures; signoff reads no figure, as sample 3 has none) | | trim, tt, schematic |
 | reset_window | 0 | 0 | 0 at every corner | phase, all corners, schematic |
-| window_match | at most 10 ps | 0.76 ps | 3.02 ps (slow_cold) | phase, all corners, schematic |
-| ota_gain | at least 60 dB | 71.1 dB | 62.9 dB (fast_hot); fast_cold timed out | ota_loop, all corners, schematic |
-| ota_common_mode | at most 50 mV | 16.0 mV | 25.4 mV (slow_hot); fast_cold timed out | ota_loop, all corners, schematic |
+| window_match | at most 10 ps | 0.17 ps | 1.62 ps (slow_cold) | phase, all corners, schematic |
+| ota_gain | at least 60 dB | 71.1 dB | 62.9 dB (fast_hot) | ota_loop, all corners, schematic |
+| ota_common_mode | at most 50 mV | 16.0 mV | 25.4 mV (slow_hot) | ota_loop, all corners, schematic |
 | squarer_common_mode | at most 50 mV | 4.0 mV | 42.2 mV (fast_hot) | squarer, all corners, schematic |
-| dump_clear | at least 5 ns | 11.6 ns | 6.04 ns (slow_hot) | phase, all corners, schematic |
+| dump_clear | at least 5 ns | 11.7 ns | 6.14 ns (slow_hot) | phase, all corners, schematic |
 | chop_order | at least 0.2 ns | 0.54 ns | 0.35 ns (fast_cold) | phase, all corners, schematic |
-| clipped_recovery | at most 0.5 mV | 1.99 mV | 71.8 mV (slow_cold); 0.80 mV at fast_hot | ota_recovery, all corners, schematic |
+| clipped_recovery | at most 0.5 mV | 2.01 mV | 72.1 mV (slow_cold); 0.80 mV at fast_hot | ota_recovery, all corners, schematic |
 | comparator_memory | 0 errors | 0 | 0 at every corner | comparator, all corners, schematic |
 | comparator_speed | at most 1 ns | 0.38 ns | 0.89 ns (slow_cold) | comparator, all corners, schematic |
-| weak_margins | at least 3 mV | 3.22 mV | tt only | rx_weak, tt, schematic |
-| mixed_margins | at least 3 mV | 2.11 mV | -1.02 mV (fast_cold); 1.21 mV at slow_hot | rx_mixed, all corners, schematic |
-| core_windows | at most 0.5% | 18.4% | 22.4% (slow_hot); 13.3% at fast_hot; no figure at slow_cold and fast_cold | core_windows, all corners, schematic |
+| weak_margins | at least 3 mV | 3.48 mV | tt only | rx_weak, tt, schematic |
+| mixed_margins | at least 3 mV | 1.99 mV | -0.80 mV (fast_cold); 0.30 mV at slow_hot | rx_mixed, all corners, schematic |
+| core_windows | at most 0.5% | 19.5% | 25.2% (slow_hot); 13.3% at fast_hot | core_windows, all corners, schematic |
 | quad_skew | at most 1 code | 0 codes | tt only | skew, tt, schematic |
 | ota_skew | at most 1 code | 0.5 codes | tt only | skew, tt, schematic |
 | model_agreement, logic and flow rows | | not built yet | | |
