@@ -252,7 +252,11 @@ another run; the attempts are the notes above and in the sections that follow, i
 - **square_law of the drawn core.** Best: 0.45 dB at tt and 5.33 dB at slow_cold (extracted). Attempts: the
   coupling capacitors moved beside the pair and the quad, R_in moved away from the window lines, and the bursts
   stepped at 20 ps; each cut the error at tt and the other corners, none at slow_cold, where the drawn
-  squarer's gain falls to about half. No attempt aimed at slow_cold alone has been made.
+  squarer's gain falls to about half. No attempt aimed at slow_cold alone has been made. The readings of
+  the whole run of 23:54 show where the error sits: at slow_cold the 80 mV burst reads 3.99 mV against 6.95 at
+  tt (57%), the 20 mV burst 0.208 against 0.441 mV (47%) and the 8 mV burst 0.012 against 0.064 mV (19%), so
+  the small bursts lose far more than the large ones, as a fixed loss of a few tens of microvolts a burst
+  would, and the schematic core at slow_cold keeps the law within 0.39 dB.
 - **drift_margins and drift_errors** (outside CI). See the drift of a trimmed part above.
 
 LNA
