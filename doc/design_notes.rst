@@ -223,7 +223,8 @@ self-times DUMP and counts the level plan in threshold steps.
 Rows open after this revision
 -----------------------------
 
-Each row below is still missed at some corner. The figures are from the whole run of 2026-12-22 at 23:54 (commit 2e0395e) unless they name
+Each row below is still missed at some corner. The figures are from the whole run of 2026-12-22 at 23:54 (commit
+2e0395e; the run of 2026-12-23 at 01:00 gave the same for these rows) unless they name
 another run; the attempts are the notes above and in the sections that follow, in the order they were made.
 
 - **decode_mixed and mixed_margins.** Best: no errors at tt, slow_hot and fast_hot, 4 at fast_cold (zeros
@@ -546,6 +547,13 @@ The trim bench and ota_loop's time-out take more than the 200 core-minute budget
 The whole run of 18:17, with the core_law step marks and nothing else on the machine, took 55.8 minutes and
 377 core-minutes of user time: trim 143.0, ota_loop 53.0, rx_mixed 52.2, dac 31.3, core_law 18.4, rx_weak
 10.8, the other receiver benches 28.5, and core_law on the drawn core 34.9 core-minutes, timed as above.
+
+The whole run of 2026-12-23 at 01:00 (commit 0ce401e, nothing else on the machine) took 56.0 minutes and 381
+core-minutes of user time: trim 148.4 (sample 3 ran three times), rx_mixed 54.1, dac 42.9 (fast_cold now runs,
+7 to 9 minutes a corner), ota_loop 40.2 (fast_cold 11 minutes through the transient operating point, in place of
+the 30-minute time-out), core_law 16.2, rx_weak 10.7, the other receiver benches 32.0, and core_law on the drawn
+core 34.4 core-minutes, timed as above. The run of 23:54 took 66.4 minutes and 394 core-minutes while the drift
+and crossing runs shared the machine. Both are still about twice the 200 core-minute budget.
 
 Timepoints and run length
 -------------------------

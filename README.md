@@ -26,12 +26,12 @@ self-timed from the comparator's decision and ends well before the next window A
 
 ## Results
 
-This revision chops the OTA, nulls the squarer and self-times DUMP, and it is not finished. Unless a row
-says otherwise, the figures are from one whole `.ci/run` on a clean clone on 2026-12-22 at 23:54 (commit
-2e0395e), on the schematic. That run's receiver configuration ended SIGNOFF FAIL only because trim sample 3
-gave no figure, which the pending list now holds; the run that confirms it is named in doc/design_notes.rst.
-signoff/pending holds every row that is not met, with its reason, and doc/design_notes.rst the attempts behind
-each (rows open after this revision).
+This revision chops the OTA, nulls the squarer and self-times DUMP, and it is not finished. The figures are
+from one whole `.ci/run` on a clean clone started on 2026-12-23 at 01:00 (commit 0ce401e), on the schematic
+unless a row says extracted; both configurations ended SIGNOFF OPEN. The run of 2026-12-22 at 23:54 (commit
+2e0395e) gave the same figure for every row but the trim rows, where sample 3 stopped. signoff/pending holds
+every row that is not met, with its reason, and doc/design_notes.rst the attempts behind each (rows open after
+this revision).
 
 | Row | Limit | tt | Worst corner | Run |
 |---|---|---|---|---|
@@ -45,10 +45,10 @@ each (rows open after this revision).
 | pm_ota | at least 60 deg | 62.9 deg | 39.9 deg (slow_cold); 53.6 deg at fast_cold | ota_loop, all corners, schematic |
 | pm_cmfb | at least 60 deg | 58.3 deg | 45.2 deg (fast_cold); 51.9 deg at fast_hot | ota_loop, all corners, schematic |
 | dac_step | at most 2.5 mV | 1.26 mV | 1.56 mV (slow_hot) | dac, all corners, schematic |
-| threshold_error | at most 1.5 mV, 30 samples | 0.34 mV mean of 29 | 0.88 mV; sample 3 stopped with a time step too small and has no figure | trim, tt, 30 samples, schematic |
-| offset_before (reported) | none | 2.66 mV sigma of 29 samples | | trim, tt, schematic |
-| room_below, room_above (reported) | none | 16.4 and 12.7 mV mean of 29 | 6.7 and 7.8 mV least | trim, tt, schematic |
-| span goals | at least 0 | below +3.1 mV, above -0.6 mV over five sigma of 29 samples (computed from the bench's figures; signoff reads no figure, as sample 3 has none) | | trim, tt, schematic |
+| threshold_error | at most 1.5 mV, 30 samples | 0.34 mV mean | 0.88 mV (sample 28) | trim, tt, 30 samples, schematic |
+| offset_before (reported) | none | 3.24 mV sigma | | trim, tt, 30 samples, schematic |
+| room_below, room_above (reported) | none | 16.8 and 12.4 mV mean | 6.7 and 3.8 mV least | trim, tt, 30 samples, schematic |
+| span goals | at least 0 | below +0.60 mV, above -3.76 mV over five sigma | | trim, tt, 30 samples, schematic |
 | reset_window | 0 | 0 | 0 at every corner | phase, all corners, schematic |
 | window_match | at most 10 ps | 0.17 ps | 1.62 ps (slow_cold) | phase, all corners, schematic |
 | ota_gain | at least 60 dB | 71.1 dB | 62.9 dB (fast_hot) | ota_loop, all corners, schematic |
@@ -66,7 +66,8 @@ each (rows open after this revision).
 | ota_skew | at most 1 code | 0.5 codes | tt only | skew, tt, schematic |
 | model_agreement, logic and flow rows | | not built yet | | |
 
-The drawn core has zero DRC errors and an LVS match, and both planted faults are caught (the same whole run).
+The drawn core has zero DRC errors and an LVS match, and both planted faults are caught (the same whole run,
+which took 56.0 minutes and 381 core-minutes of user time on 8 cores, about twice the 200 core-minute budget).
 DAC steps read about half their drawn 2.1 mV, because the summing nodes lose half of the DAC current, and the
 weak one reads about 7 mV at the comparator (rx_weak, tt), so the three-code threshold still sits between a
 weak one and a zero at tt.
