@@ -36,6 +36,11 @@ layout:
 layout-plot: layout
 	klayout -zz -r layout/plot.py
 
+# TRIM LOGIC THROUGH THE STOCK FLOW
+.PHONY: flow
+flow:
+	flow/run.sh
+
 # WHOLE RECEIVER AT ONE CORNER
 sim: logic
 	signoff sim $(CONFIG) rx_weak --corner $(CORNER) --samples 0
