@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LOGIC   := build/logic/rx_logic.vvp build/logic/trim_bench.vvp
 RTL     := rtl/trim_sar.sv
 
-.PHONY: all logic stimulus layout layout-plot sim bench pytest signoff test clean crossings drift offsets
+.PHONY: all logic stimulus layout layout-plot sim bench pytest signoff test clean crossings drift offsets model-sweep plots
 
 all: logic
 
@@ -74,6 +74,20 @@ crossings: logic
 	@for corner in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do \
 	  echo "== $$bench $$corner"; signoff sim benches/offline.toml $$bench --corner $$corner --samples 0 \
 	  | grep -E "^(row|$$bench)"; done; done
+
+# MODEL RECORDS
+# The model bench at one corner, then a fine amplitude sweep and counted bit errors from its block runs, outside
+# CI; the results are kept in doc/design_notes.rst.
+model-sweep:
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model_sweep
+	$(PYTHON) -m benches.model_sweep build/model_sweep/spec/model/$(CORNER)
+
+# DATASHEET PLOTS
+# From the run folders of one whole signoff run (RUN holds buglerx/ and core/), named by LABEL; needs matplotlib.
+RUN   ?= build/signoff
+LABEL ?= signoff run
+plots:
+	$(PYTHON) -m model.plots $(RUN) "$(LABEL)"
 
 # DRIFT RUNS
 # Ten mismatch samples trimmed at 27 C and 1.2 V, each decoded at -40 and 85 C at both supply limits, outside CI.

@@ -12,16 +12,10 @@ xbias ibias ib_lna ib_sq ib_int ib_dac vcm vdd 0 bias
 xdint ib_int ib_int 0 0 sg13_lv_nmos w=2u l=1u
 xddac ib_dac ib_dac 0 0 sg13_lv_nmos w=2u l=1u
 
-* ANTENNA AND PAD
+* ANTENNA
 * A 20 mV pulse at 50 ns and a 400 mV pulse at 100 ns, each with empty windows 12 ns to either side.
 bemf emf 0 v = pulse(20m, 50n) + pulse(400m, 100n)
-rant emf ant1 75
-lant ant1 ant2 13.26n
-cant ant2 pad 94.3f
-xpad pad bondpad
-xesdp vdd pad 0 diodevdd_2kv
-xesdn vdd pad 0 diodevss_2kv
-xpadmetal pad 0 cparasitic c=60f
+.include benches/antenna.inc
 
 * LNA AND SQUARER
 xlna pad lnap lnan ib_lna vdd_lna 0 lna

@@ -3,14 +3,7 @@ ibias vdd ibias dc 20u
 * 10 Gohm on every node finds the operating point at slow_cold (design notes, operating point at the cold corners)
 .option rshunt=1e10
 
-* ANTENNA AND PAD
-rant emf ant1 75
-lant ant1 ant2 13.26n
-cant ant2 pad 94.3f
-xpad pad bondpad
-xesdp vdd pad 0 diodevdd_2kv
-xesdn vdd pad 0 diodevss_2kv
-xpadmetal pad 0 cparasitic c=60f
+.include benches/antenna.inc
 
 * RECEIVER
 xrx pad clk ibias rst_n code4 code3 code2 code1 code0 round null5 null4 null3 null2 null1 null0 null_round hold
