@@ -128,9 +128,7 @@ def lna_block(env, folder):
     wave = wave - np.mean(wave[time < LNA_FIRST_NS * 1e-9 - 2 * PULSE_SPAN_NS * 1e-9])
     energies = span_integrals(time, wave**2, [centre * 1e-9 for centre in centres], PULSE_SPAN_NS * 1e-9)
 
-    linear = chain.Chain(frequency, response, 1e3, noise_frequency, density, 1, 1, 1, 1, 1, 1, 1,
-                         noise_frequency, density, 0)
-    waves = [linear.squarer_input(millivolts * 1e-3) for millivolts in LNA_PULSES_MV]
+    waves = [chain.lna_output(frequency, response, millivolts * 1e-3) for millivolts in LNA_PULSES_MV]
     linear_energies = np.array([np.sum(wave**2) * chain.TIME_STEP_S for wave in waves])
 
     def limiter_energy(index, limit):

@@ -5,8 +5,6 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.special import erfc
 
-BOLTZMANN = 1.380649e-23
-
 # PULSE AND TIMING
 CARRIER_HZ = 4.5e9
 PULSE_SIGMA_S = 0.7e-9
@@ -28,6 +26,14 @@ def tail(x):
 def emf_pulse(amplitude, time=TIME_S):
     """Gaussian-windowed carrier, A exp(-t^2/2s^2) cos(2 pi f t)."""
     return amplitude * np.exp(-time**2 / (2 * PULSE_SIGMA_S**2)) * np.cos(2 * np.pi * CARRIER_HZ * time)
+
+
+def lna_output(frequency, response, amplitude):
+    """Linear differential waveform at the squarer input for one EMF pulse, through a measured response."""
+    grid = np.fft.rfftfreq(TIME_S.size, TIME_STEP_S)
+    interpolated = np.interp(grid, frequency, response.real, left=0, right=0) \
+        + 1j * np.interp(grid, frequency, response.imag, left=0, right=0)
+    return np.fft.irfft(np.fft.rfft(emf_pulse(amplitude)) * interpolated, TIME_S.size)
 
 
 def window_response(frequency, gain_a, gain_b, window=WINDOW_S, spacing=WINDOW_SPACING_S):
@@ -73,10 +79,7 @@ class Chain:
     # LNA
     def squarer_input(self, amplitude):
         """Differential waveform at the squarer input for one EMF pulse, with the LNA's limiting."""
-        frequency = np.fft.rfftfreq(TIME_S.size, TIME_STEP_S)
-        response = np.interp(frequency, self.lna_frequency, self.lna_response.real, left=0, right=0) \
-            + 1j * np.interp(frequency, self.lna_frequency, self.lna_response.imag, left=0, right=0)
-        linear = np.fft.irfft(np.fft.rfft(emf_pulse(amplitude)) * response, TIME_S.size)
+        linear = lna_output(self.lna_frequency, self.lna_response, amplitude)
         return self.lna_limit * np.tanh(linear / self.lna_limit)
 
     # SQUARER
@@ -158,8 +161,3 @@ def least_amplitude(chain, target, trim_error, amplitudes):
         if chain.bit_error_rate(amplitude, trim_error) <= target:
             return amplitude
     return None
-
-
-def thermal_density(resistance, temperature):
-    """One-sided voltage noise density of a resistor, 4 k T R."""
-    return 4 * BOLTZMANN * temperature * resistance
