@@ -92,8 +92,14 @@ def write(folder, name, text):
     return folder / name
 
 
-def centres_ns(first, count):
-    return [first + index * PULSE_SPACING_NS for index in range(count)]
+def pulse_deck(env, folder, name, node, first_ns, amplitudes_mv):
+    """Runs the deck NAME with Gaussian-windowed pulses 10 ns apart on node, and returns their centres in s."""
+    centres = [first_ns + index * PULSE_SPACING_NS for index in range(len(amplitudes_mv))]
+    bursts = [(centre, millivolts * 1e-3) for centre, millivolts in zip(centres, amplitudes_mv)]
+    sources = pulse_source(node, node, bursts) + step_marks("steps", "steps", bursts)
+    stimulus = write(folder, f"{name}_stim.inc", sources)
+    simulate(env, folder, name, includes=[stimulus])
+    return [centre * 1e-9 for centre in centres]
 
 
 def current_pulses(name, plus, minus, pulses, sigma_ns):
@@ -109,11 +115,7 @@ def current_pulses(name, plus, minus, pulses, sigma_ns):
 
 # BLOCK FITS
 def lna_block(env, folder):
-    centres = centres_ns(LNA_FIRST_NS, len(LNA_PULSES_MV))
-    bursts = [(centre, millivolts * 1e-3) for centre, millivolts in zip(centres, LNA_PULSES_MV)]
-    stimulus = write(folder, "lna_stim.inc", pulse_source("emf_pulses", "emf_pulses", bursts)
-                     + step_marks("steps", "steps", bursts))
-    simulate(env, folder, "lna", includes=[stimulus])
+    centres = pulse_deck(env, folder, "lna", "emf_pulses", LNA_FIRST_NS, LNA_PULSES_MV)
 
     ac = read_table(folder / "lna_ac.txt")
     frequency = finite("LNA frequency", column(ac, "frequency"))
@@ -126,7 +128,7 @@ def lna_block(env, folder):
     time, wave = column(tran, "time"), column(tran, "vin")
     # the balun's two outputs sit at different levels, which the squarer's coupling takes off
     wave = wave - np.mean(wave[time < LNA_FIRST_NS * 1e-9 - 2 * PULSE_SPAN_NS * 1e-9])
-    energies = span_integrals(time, wave**2, [centre * 1e-9 for centre in centres], PULSE_SPAN_NS * 1e-9)
+    energies = span_integrals(time, wave**2, centres, PULSE_SPAN_NS * 1e-9)
 
     waves = [chain.lna_output(frequency, response, millivolts * 1e-3) for millivolts in LNA_PULSES_MV]
     linear_energies = np.array([np.sum(wave**2) * chain.TIME_STEP_S for wave in waves])
@@ -140,18 +142,14 @@ def lna_block(env, folder):
 
 
 def squarer_block(env, folder):
-    centres = centres_ns(SQUARER_FIRST_NS, len(SQUARER_BURSTS_MV))
-    bursts = [(centre, millivolts * 1e-3) for centre, millivolts in zip(centres, SQUARER_BURSTS_MV)]
-    stimulus = write(folder, "squarer_stim.inc", pulse_source("drive", "drive", bursts)
-                     + step_marks("steps", "steps", bursts))
-    simulate(env, folder, "squarer", includes=[stimulus])
+    centres = pulse_deck(env, folder, "squarer", "drive", SQUARER_FIRST_NS, SQUARER_BURSTS_MV)
 
     tran = read_table(folder / "squarer_tran.txt")
     time, vin, iout = column(tran, "time"), column(tran, "vin"), column(tran, "iout")
     span = PULSE_SPAN_NS * 1e-9
-    charges = span_integrals(time, iout, [centre * 1e-9 for centre in centres], span)
+    charges = span_integrals(time, iout, centres, span)
     grid = np.arange(-span, span, chain.TIME_STEP_S)
-    waveforms = [resample(time, vin, centre * 1e-9, grid) for centre in centres]
+    waveforms = [resample(time, vin, centre, grid) for centre in centres]
     full_scale, v1, v2, misfit = fit_squarer(waveforms, charges, chain.TIME_STEP_S)
 
     noise = read_table(folder / "squarer_noise.txt")

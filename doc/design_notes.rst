@@ -3,6 +3,57 @@ Design notes
 
 Each entry is a design failure met while building the receiver, with its cause and the fix now in the design.
 
+Model and trim logic
+--------------------
+
+These notes come from building the receiver's model, the trim logic's bench and its OpenROAD flow on the
+second revision. The model's figures below are from signoff sim of the model bench at each corner on commit
+557b0a8 (tt on the run before it, with the same decks).
+
+- **Model integrator deck at slow_cold.** With a diode load on ib_lna, which no block of that deck uses, the deck
+  found no operating point at slow_cold (gmin and source stepping and the transient operating point all failed,
+  with trouble at node sqn). It converged with the diode taken out, and also with the wire loads taken out, so
+  the failure is a matter of Newton's path rather than of the circuit. The dac bench leaves ib_lna open and
+  converges at every corner, so the model's deck now does the same.
+- **Core noise above the integrator's band.** The first integral of the core's input-referred current noise over
+  1 kHz to 100 GHz gave 21.9 mV rms at the comparator at tt, 21.8 mV of it above 10 GHz. There the
+  input-referred density is the OTA's voltage noise over a transimpedance that falls faster than 1/f, not a
+  current that the windows integrate. The model now integrates it only up to the frequency at which the
+  transimpedance falls 6 dB under the integrator's 1/f line (631 MHz at tt), which gives 1.09 mV rms (a .noise
+  estimate). The squarer's own current noise into held outputs gives 0.88 mV of it. The OTA's noise sampled
+  at the strobe and the dump's kT/C are not in this estimate.
+- **A DAC code lowers the reading.** The first model run read the DAC step as -1.06 mV, so its threshold came out
+  negative and every zero read as an error. A higher code raises the threshold, so the step is now code 0 less
+  code 31, over 31, and a step of the other sign stops the bench.
+- **The model against the transistors.** At tt the transistor chain (antenna, pad, LNA, core, DAC, comparator
+  and phase block, codes held by the bench) read the 20, 40, 100 and 400 mV pulses as 7.456, 29.715, 175.55 and
+  460.83 mV at the comparator, and the model as 7.538, 29.792, 165.12 and 431.84 mV. The 400 mV pulse lies past
+  the integrator's linear swing (0.25 V, reached at 120 mV) and is not judged, so the energy error is 0.27 dB,
+  at 100 mV.
+- **No amplitude reaches a bit error rate of 1e-3.** The threshold of three steps less the largest trim error
+  of 1.5 mV leaves the zeros 0.8 to 1.7 sigma from it (tt: steps of 1.06 mV against 1.10 mV rms of noise;
+  slow_cold: 0.74 mV and 0.94 mV rms; slow_hot: 1.08 and 1.00; fast_cold: 1.13 and 1.30; fast_hot: 1.08 and
+  1.17), so the zeros alone keep the bit error rate between 2% (slow_hot) and 11% (slow_cold) whatever the
+  amplitude, and the stretch row has no figure. With a centred trim the zeros alone give 0.03% (slow_hot) to
+  0.4% (slow_cold). This is the zero margin of the noise review, and the next revision sizes the step from the
+  noise.
+- **Model records outside CI.** ``make model-sweep`` at tt (the model bench on commit 3f8647d with the later
+  refactor of its pulse decks, the same figures, then benches/model_sweep.py) swept 999 amplitudes 1 mV apart.
+  The linear swing ends at 122 mV. With a centred trim the bit error rate reaches 1e-3 at 20 mV, and with the
+  largest trim error of 1.5 mV at no amplitude. Counted over 10^6 zeros and 10^6 ones a point with Gaussian
+  noise at the model's sigma (seed 20261223), the rates agree with the Gaussian tails: zeros 1.81e-3 against
+  1.83e-3 with a centred trim and 6.25e-2 against 6.23e-2 with the 1.5 mV error, and 20 mV ones 3.3e-5
+  against 3.5e-5 and 4.58e-3 against 4.55e-3. The count checks the tails' arithmetic only, since the noise is
+  drawn from the same sigma.
+- **Logic bench, what it cannot see.** The bench ran 272 cases in 9,110 bits with no failure, and the planted
+  fault (the squarer null on DUMP's rise) gave 3,264. Slips tried on copies of the logic were caught, except a
+  one-flop TRIM_EN synchronizer, whose only effect at zero delay is one bit less latency. In Icarus 13
+  ``$isunknown`` of a concatenation reported known values as unknown, so the reset test uses reduction XOR.
+- **Flow, one parasitic corner.** The stock flow extracts one SPEF, and both timing sessions use it, so the slow
+  and fast corners differ in their Liberty but not in their wiring. The trim_en false path leaves one endpoint
+  (enable_meta) unconstrained, which the session's log lists. The detailed router took four passes (95, 78, 33
+  and 0 violations). The plan's blocks table gives about 70 flip-flops for the trim logic, and synthesis gives 36.
+
 Chopped reference window
 ------------------------
 
@@ -554,6 +605,54 @@ core-minutes of user time: trim 148.4 (sample 3 ran three times), rx_mixed 54.1,
 the 30-minute time-out), core_law 16.2, rx_weak 10.7, the other receiver benches 32.0, and core_law on the drawn
 core 34.4 core-minutes, timed as above. The run of 23:54 took 66.4 minutes and 394 core-minutes while the drift
 and crossing runs shared the machine. Both are still about twice the 200 core-minute budget.
+
+The whole run of 2026-12-23 at 06:36 (commit 3f8647d), the first with the model, the logic bench and the flow,
+took 66.0 minutes and 419 core-minutes (417 of user and 2 of system time). A model run at tt (make model-sweep)
+shared the machine for about 7 of those minutes. Its runs, timed from the first to the last file of each run
+folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Core-minutes
+   * - trim
+     - 30 samples at tt
+     - 140.2
+   * - rx_mixed
+     - 5
+     - 65.8
+   * - ota_loop
+     - 5
+     - 44.8 (fast_cold through the transient operating point)
+   * - dac
+     - 5
+     - 44.0
+   * - core_law on the drawn core
+     - 5, with DRC, LVS and extraction
+     - 32.2
+   * - model
+     - 5 (the transistor chain at tt alone)
+     - 19.7 (tt 6.3, the other corners 2.6 to 3.3)
+   * - core_law
+     - 5
+     - 18.3
+   * - rx_weak
+     - 1
+     - 12.4
+   * - core_windows, squarer, comparator, skew, phase
+     - 5, 5, 5, 1 (three searches), 5
+     - 35.6 together
+   * - logic_flow, ota_recovery, lna, logic_tb
+     - 1, 5, 5, 1
+     - 2.8 together
+   * - planted faults
+     - chopper (phase, 5), core input (model, tt), null edge (logic_tb)
+     - 10.2
+
+The model, the flow and the logic bench added about 28 core-minutes with the model's fault. The trim bench
+alone still takes 140 of the 200 core-minute budget.
 
 Timepoints and run length
 -------------------------

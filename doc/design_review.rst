@@ -217,3 +217,115 @@ reviewer. The table keeps both readings.
        dump_clear and chop_order); ota_recovery dumps an integrator clipped in window B for the corner's
        self-timed DUMP length (row clipped_recovery)
      - yes
+
+Fourth review: the model and the flow of the trim logic
+-------------------------------------------------------
+
+The plans of the model and of the trim logic's OpenROAD flow were read, before either was written, by one
+reviewer who had no part in them. The reviewer worked each case at tt with short decks and a trial flow
+outside the project. Every fix below is in the model bench or the flow as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 28 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - M1
+     - The planted circuit fault first proposed, ib_lna and ib_sq swapped at the bias block, moves each
+       block's current by about 3% at tt (20.76 against 21.23 uA), so the chain's energy moves by about
+       0.2 dB against the 1 dB limit and model_agreement would still pass.
+     - high
+     - The planted fault is a misspelt net between the LNA and the core (the core's negative input on an open
+       net), which the block fits cannot see because each fit deck wires its own block. It moves the chain by
+       7.7 dB at tt.
+     - fault core_input_open on model_agreement
+     - yes
+   * - M2
+     - A step taken as g_B I_code T treats a DAC code as a floating source at the integrator's input. A code
+       adds one unit into sumn alone, at the summing nodes, which are no virtual ground, so that step comes out
+       1.5 times the circuit's and the modelled threshold 5.9 mV instead of about 3.9 mV.
+     - high
+     - The step is read in the model's integrator deck from DAC codes 0 and 31 at the strobe, with the DAC,
+       phase block and comparator in place. Every current is defined as differential (positive output less
+       negative), and a floating bench current of I counts as 2 I.
+     - model bench prints dac_step_mv at every corner; a unit test of the bench current's charge
+     - yes
+   * - M3
+     - The noise of the two windows used g_B for both, while a charge reads more in window A than in window B
+       (0.677 against 0.609 mV/fC in the model's integrator deck at tt, and 19.5% apart in core_windows). White
+       noise then comes out low in sigma, and slow noise, which equal windows would cancel, is left out.
+     - medium
+     - The window response is T^2 sinc^2(fT) times the squared magnitude of g_B e^(-j 2 pi f D) less g_A,
+       with both fitted gains.
+     - unit tests: white noise over two windows gives S T (g_A^2 + g_B^2)/2 in both orders, and equal windows
+       cancel a slow current
+     - yes
+   * - M4
+     - The bit error rate took the trim error with one sign for zeros and ones, which helps every one, and the
+       threshold could lose the error twice.
+     - medium
+     - The threshold is three steps, and the error's magnitude counts against the zeros and against the ones.
+     - unit test of the error rates with the error of either sign
+     - yes
+   * - M5
+     - The run time left out the fault's rerun of the model at tt and offered no cut, in a run already over
+       its budget.
+     - medium
+     - The transistor chain runs at tt alone, with 9 bits, and the block decks are short. Measured at tt: 6.3
+       minutes, of which the transistor chain takes 3.8; the other corners 2.5 to 3.3 minutes. The 400 mV
+       pulse is kept, so the strong ones are compared too, although past the linear swing they are only
+       reported.
+     - the core-minute table of the whole run (design notes)
+     - yes
+   * - M6
+     - The antenna's resistance sits at the corner temperature in a noise run, so an LNA with 5 dB of noise
+       figure at 290 K reads 5.67 dB at slow_cold.
+     - low
+     - The antenna model keeps its 73 ohm radiation resistance apart from its 2 ohm loss, and the model's LNA
+       noise takes the radiation resistance's share at 290 K and the loss at the corner temperature.
+     - model bench, LNA deck
+     - yes
+   * - F1
+     - With CORNERS = slow fast the stock flow reports one worst setup and one worst hold slack over both
+       corners and names neither, so a reader that needs each corner fails every run.
+     - high
+     - After the flow, one OpenROAD timing session a corner on the finished design, with that corner's
+       Liberty alone, the final constraints and the extracted parasitics. The least of the two is the figure.
+     - logic_flow bench; reader tests with cases cut from a run, in both orders
+     - yes
+   * - F2
+     - The detailed router's DRC report is empty after a clean route, so it cannot tell a clean route from a
+       missing report.
+     - medium
+     - The violation count is read from the router's own metrics, the flow must exit with success, and each
+       run starts from an empty build/flow.
+     - logic_flow bench; reader tests of a missing metric and a garbled number
+     - yes
+   * - F3
+     - The flow on 8 threads takes 8 cores from a CI that counts core-minutes, and the platform's tracks
+       doubled its routing time (4.3 minutes on one thread).
+     - medium
+     - One thread, with the track pitches and layer adjustment that follow the cells: about 2 core-minutes.
+     - the core-minute table of the whole run
+     - yes
+   * - F4
+     - RST_N was constrained to neither revision's release, and DUMP falls as RUN rises at the release, so the
+       DUMP-clocked registers see their reset end on their own clock edge. DUMP also falls as early as 36 ns
+       into the bit at fast_cold.
+     - low
+     - RST_N's input delay spans both releases (31 to 43.5 ns), the release on DUMP's edge is a written
+       exception (no DUMP register changes there, because the parity still equals the null's), and the
+       BITCLK-to-DUMP paths lose the 9 ns of DUMP's early fall.
+     - logic_flow bench (flow_setup, flow_hold)
+     - yes
+
+Checked and found sound in this reading: the cross term of the LNA's noise with one-sided densities, the window
+transfer for T = 6 ns and D = 25 ns, the comparator's noise bandwidth of 1/(2 T_int), the comparator's offset of
+1.93 mV sigma from the pair's area, the operating point and noise run of the integrator with window B
+conducting, the read_slang synthesis (247 cells, 36 flip-flops), and the budgets of the DAC code (12.5 ns) and
+the squarer code (5 ns).

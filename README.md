@@ -27,11 +27,11 @@ self-timed from the comparator's decision and ends well before the next window A
 ## Results
 
 This revision chops the OTA, nulls the squarer and self-times DUMP, and it is not finished. The figures are
-from one whole `.ci/run` on a clean clone started on 2026-12-23 at 01:00 (commit 0ce401e), on the schematic
-unless a row says extracted; both configurations ended SIGNOFF OPEN. The run of 2026-12-22 at 23:54 (commit
-2e0395e) gave the same figure for every row but the trim rows, where sample 3 stopped. signoff/pending holds
-every row that is not met, with its reason, and doc/design_notes.rst the attempts behind each (rows open after
-this revision).
+from one whole `.ci/run` on a clean clone started on 2026-12-23 at 06:36 (commit 3f8647d), on the schematic
+unless a row says extracted or model; both configurations ended SIGNOFF OPEN, and every planted fault was
+caught. The circuits are unchanged since the run of 01:00 (commit 0ce401e). signoff/pending holds every row that is not met, with its reason, and doc/design_notes.rst
+the attempts behind each (rows open after this revision). The datasheet, doc/datasheet.rst, gives the
+electrical characteristics over the corners and the tester's trim procedure.
 
 | Row | Limit | tt | Worst corner | Run |
 |---|---|---|---|---|
@@ -60,14 +60,19 @@ this revision).
 | comparator_memory | 0 errors | 0 | 0 at every corner | comparator, all corners, schematic |
 | comparator_speed | at most 1 ns | 0.38 ns | 0.89 ns (slow_cold) | comparator, all corners, schematic |
 | weak_margins | at least 3 mV | 3.48 mV | tt only | rx_weak, tt, schematic |
-| mixed_margins | at least 3 mV | 1.99 mV | -0.80 mV (fast_cold); 0.30 mV at slow_hot | rx_mixed, all corners, schematic |
+| mixed_margins | at least 3 mV | 2.01 mV | -0.80 mV (fast_cold); 0.30 mV at slow_hot | rx_mixed, all corners, schematic |
 | core_windows | at most 0.5% | 19.5% | 25.2% (slow_hot); 13.3% at fast_hot | core_windows, all corners, schematic |
 | quad_skew | at most 1 code | 0 codes | tt only | skew, tt, schematic |
 | ota_skew | at most 1 code | 0.5 codes | tt only | skew, tt, schematic |
-| model_agreement, logic and flow rows | | not built yet | | |
+| model_agreement | at most 1 dB | 0.27 dB (20 to 100 mV; 400 mV is past the linear swing, -0.28 dB, not judged) | tt only | model, tt, model against schematic |
+| min_amplitude (stretch) | at most 5 mV | no amplitude reaches a bit error rate of 1e-3 with the 1.5 mV trim error (20 mV with a centred trim, make model-sweep at tt) | none at any corner | model, all corners, .noise estimate |
+| logic_bench, logic_reset | 0 failures, 0 unknowns | 0 and 0 | no corners | logic_tb, Icarus |
+| flow_violations | 0 | 0 | no corners | logic_flow, stock OpenROAD flow |
+| flow_setup, flow_hold | at least 0 ns | 1.85 ns (slow), 0.127 ns (fast) | the flow's slow and fast corners, 5% derate | logic_flow |
 
-The drawn core has zero DRC errors and an LVS match, and both planted faults are caught (the same whole run,
-which took 56.0 minutes and 381 core-minutes of user time on 8 cores, about twice the 200 core-minute budget).
+The drawn core has zero DRC errors and an LVS match, and all four planted faults are caught (the same whole
+run, which took 66.0 minutes and 419 core-minutes of user and system time on 8 cores, over twice the 200
+core-minute budget).
 DAC steps read about half their drawn 2.1 mV, because the summing nodes lose half of the DAC current, and the
 weak one reads about 7 mV at the comparator (rx_weak, tt), so the three-code threshold still sits between a
 weak one and a zero at tt.
@@ -75,7 +80,7 @@ weak one and a zero at tt.
 ## Set-up
 
 ```
-python3 -m pip install numpy pytest
+python3 -m pip install numpy scipy pytest
 make test
 ```
 
@@ -84,10 +89,13 @@ make test
 core. `make sim` runs the whole receiver at tt and prints the decoded bits, the errors and the supply power.
 `make bench BENCH=core_law CORNER=slow_hot` runs one bench at one corner. `make drift` and `make crossings`
 run the drift samples and the crossing runs of benches/offline.toml, which are too long for CI, and
-`make offsets` the squarer null against an offset at 9.5 codes and with a forced code.
+`make offsets` the squarer null against an offset at 9.5 codes and with a forced code. `make model-sweep`
+runs the model bench at one corner and then a fine amplitude sweep and counted bit errors from its block runs.
+`make flow` runs the trim logic through the stock OpenROAD flow alone. `make plots` draws the datasheet's
+curves from the run folders of a whole run, and needs matplotlib (`python3 -m pip install matplotlib`).
 
-The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45, Icarus Verilog
-and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45, Icarus Verilog,
+OpenROAD with Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which
 CI prints.
 
@@ -118,7 +126,9 @@ window B and reads RX_DATA on BITCLK.
 | spice/ | one subcircuit a block: lna, squarer, integrator, comparator, dac, phase, bias; core and rx above them |
 | layout/ | core.py, which draws the core with the kit's PCells, and plot.py for its picture |
 | rtl/ | trim_sar.sv, the trim search |
-| benches/ | ngspice decks, the trim command bench, their measurement code and the pulse sources |
+| flow/ | the stock OpenROAD flow's configuration for the trim logic, its constraints and run script |
+| model/ | the receiver's model in numpy and scipy, its block fits and the datasheet's plots |
+| benches/ | ngspice decks, the command benches (trim, skew, model, logic_tb, logic_flow), their measurement code, the model's block decks and the pulse sources |
 | signoff/ | buglerx.toml and core.toml, the locked limits of each, and the pending list |
-| tests/ | unit tests of the measurement code; tests/faults holds the planted faults |
-| doc/ | design review, design notes, img/ with the core's layout |
+| tests/ | unit tests of the measurement and model code; tests/cases holds cases cut from the project's own runs, tests/faults the planted faults |
+| doc/ | datasheet, design review, design notes, img/ with the datasheet's plots |
