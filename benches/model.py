@@ -324,9 +324,8 @@ def main():
 
     # NOISE (.noise estimates)
     weak = patterns.WEAK_MV * 1e-3
-    squarer_only = chain.integrate(squarer["noise_frequency"], squarer["noise"] * chain.window_response(
-        squarer["noise_frequency"], model.gain_a, model.gain_b))
-    print(f"noise_squarer_mv = {1e3 * math.sqrt(squarer_only):.3f}")
+    squarer_only = chain.windowed_sigma(squarer["noise_frequency"], squarer["noise"], model.gain_a, model.gain_b)
+    print(f"noise_squarer_mv = {1e3 * squarer_only:.3f}")
     print(f"noise_band_mhz = {1e-6 * core['band']:.1f}")
     print(f"noise_core_mv = {1e3 * model.core_sigma:.3f}")
     print(f"noise_lna_squared_mv = {1e3 * model.lna_square_sigma:.4f}")

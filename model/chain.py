@@ -52,6 +52,22 @@ def integrate(frequency, density):
     return float(np.sum(0.5 * (density[1:] + density[:-1]) * np.diff(frequency)))
 
 
+def windowed_sigma(frequency, density, gain_a, gain_b):
+    """rms reading of a current noise density through the two windows.
+
+    The window response ripples with a period of 1/D (40 MHz), far finer than a .noise run's logarithmic grid,
+    so the density is interpolated (log against log) onto a grid of a hundred points a ripple above 1 MHz.
+    """
+    positive = np.asarray(frequency, dtype=float) > 0
+    frequency = np.asarray(frequency, dtype=float)[positive]
+    density = np.asarray(density, dtype=float)[positive]
+    step = 0.01 / WINDOW_SPACING_S
+    fine = np.concatenate([frequency[frequency < 1e6], np.arange(1e6, frequency[-1], step), frequency[-1:]])
+    floor = np.finfo(float).tiny
+    resampled = np.exp(np.interp(np.log(fine), np.log(frequency), np.log(np.maximum(density, floor))))
+    return np.sqrt(integrate(fine, resampled * window_response(fine, gain_a, gain_b)))
+
+
 @dataclass
 class Chain:
     """Block parameters of one corner, each from that corner's block simulation.
@@ -113,8 +129,7 @@ class Chain:
     @property
     def core_sigma(self):
         """Squarer, integrator and DAC noise current over the two windows."""
-        response = window_response(self.core_noise_frequency, self.gain_a, self.gain_b)
-        return np.sqrt(integrate(self.core_noise_frequency, self.core_noise * response))
+        return windowed_sigma(self.core_noise_frequency, self.core_noise, self.gain_a, self.gain_b)
 
     @property
     def lna_square_sigma(self):

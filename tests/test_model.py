@@ -58,6 +58,14 @@ def test_white_noise_over_two_windows():
     assert variance(2.0, 1.0) == pytest.approx(variance(1.0, 2.0), rel=1e-6)
 
 
+def test_windowed_sigma_resolves_the_ripple_of_a_coarse_grid():
+    frequency = np.geomspace(1e3, 100 / chain.WINDOW_S, 141)
+    density = np.full(frequency.size, 1e-24)
+    expected = np.sqrt(1e-24 * chain.WINDOW_S * (1.0 + 4.0) / 2)
+    assert chain.windowed_sigma(frequency, density, 1.0, 2.0) == pytest.approx(expected, rel=0.01)
+    assert chain.windowed_sigma(frequency, density, 2.0, 1.0) == pytest.approx(expected, rel=0.01)
+
+
 def test_equal_windows_cancel_a_slow_current():
     frequency = np.array([1e3, 2e3])
     assert np.all(chain.window_response(frequency, 1.0, 1.0) < 1e-6 * chain.WINDOW_S**2)
