@@ -161,8 +161,10 @@ Electrical characteristics
 Unless a row says otherwise, the figures are from one whole run of CI on a clean clone, started on
 2026-12-23 at 06:36 (commit 3f8647d): typical is tt (1.2 V, 27 C), and the least and greatest are over the
 five corners tt, slow_cold and slow_hot (ss, 1.08 V, -40 and 85 C, resistors and capacitors wcs), fast_cold and
-fast_hot (ff, 1.32 V, -40 and 85 C, bcs). Noise does not appear in any transient figure, because ngspice's
-devices are silent in transient. Every noise figure is a .noise estimate.
+fast_hot (ff, 1.32 V, -40 and 85 C, bcs). The model's noise and error rates are from signoff sim of the model
+bench at every corner on commit a64f149, which integrates the two windows' noise on a finer grid than the
+whole run's commit; the model's other figures are the same in both. Noise does not appear in any transient
+figure, because ngspice's devices are silent in transient. Every noise figure is a .noise estimate.
 
 .. list-table::
    :header-rows: 1
@@ -338,9 +340,9 @@ devices are silent in transient. Every noise figure is a .noise estimate.
      - model
    * - Noise at the comparator input, squarer, integrator, DAC, comparator and LNA
      - five corners
-     - 0.94 mV rms
-     - 1.10 mV rms
-     - 1.30 mV rms
+     - 0.98 mV rms (slow_cold)
+     - 1.18 mV rms
+     - 1.35 mV rms (fast_cold)
      -
      - model, .noise estimate
    * - Threshold, three codes
@@ -352,9 +354,9 @@ devices are silent in transient. Every noise figure is a .noise estimate.
      - model (integrator deck)
    * - Zeros read as ones, 1.5 mV trim error
      - five corners
-     - 4.1% (slow_hot)
-     - 6.2%
-     - 21.7% (slow_cold)
+     - 5.2% (slow_hot)
+     - 7.7%
+     - 22.9% (slow_cold)
      -
      - model, .noise estimate
    * - Least amplitude for a bit error rate of 1e-3, 1.5 mV trim error
@@ -388,7 +390,8 @@ devices are silent in transient. Every noise figure is a .noise estimate.
 
 Stretch figure. The specification's stretch row asks the model for a least amplitude of 5 mV or less at a bit
 error rate of 1e-3. In this revision no amplitude reaches it at any corner, because the zeros alone stay above
-1e-3 against a threshold of three steps less the largest trim error of 1.5 mV (model, .noise estimates).
+1e-3 against a threshold of three steps less the largest trim error of 1.5 mV (model, .noise estimates). With a
+centred trim only slow_hot reaches it, from about 25 mV.
 
 Production trim
 ---------------
@@ -415,7 +418,9 @@ window A. The threshold code in the trim register is kept.
 Curves
 ------
 
-Each plot is made by ``make plots`` (model/plots.py) from the run folders of the whole run named above.
+Each plot is made by ``make plots`` (model/plots.py) from run folders named in its title: the model's curves
+from signoff sim of the model bench at every corner on commit a64f149, the drawn core's square law from the
+whole run named above.
 
 .. figure:: img/bit_error_rate.png
 

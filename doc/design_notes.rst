@@ -7,8 +7,8 @@ Model and trim logic
 --------------------
 
 These notes come from building the receiver's model, the trim logic's bench and its OpenROAD flow on the
-second revision. The model's figures below are from signoff sim of the model bench at each corner on commit
-557b0a8 (tt on the run before it, with the same decks).
+second revision. The model's figures below are from signoff sim of the model bench at every corner on commit
+a64f149 unless an entry names another run.
 
 - **Model integrator deck at slow_cold.** With a diode load on ib_lna, which no block of that deck uses, the deck
   found no operating point at slow_cold (gmin and source stepping and the transient operating point all failed,
@@ -19,9 +19,14 @@ second revision. The model's figures below are from signoff sim of the model ben
   1 kHz to 100 GHz gave 21.9 mV rms at the comparator at tt, 21.8 mV of it above 10 GHz. There the
   input-referred density is the OTA's voltage noise over a transimpedance that falls faster than 1/f, not a
   current that the windows integrate. The model now integrates it only up to the frequency at which the
-  transimpedance falls 6 dB under the integrator's 1/f line (631 MHz at tt), which gives 1.09 mV rms (a .noise
+  transimpedance falls 6 dB under the integrator's 1/f line (631 MHz at tt), which gives 1.17 mV rms (a .noise
   estimate). The squarer's own current noise into held outputs gives 0.88 mV of it. The OTA's noise sampled
   at the strobe and the dump's kT/C are not in this estimate.
+- **The windows' ripple on a logarithmic grid.** The response of the two windows ripples with a period of
+  1/D, 40 MHz, while the .noise runs step 12% a point, 12 MHz at 100 MHz. Integrated on that grid the core's
+  noise read 1.09 mV rms at tt in the whole run of 06:36. The density is now interpolated onto 0.4 MHz steps
+  above 1 MHz, which gives 1.17 mV, and a unit test checks white noise on a coarse grid against S T
+  (g_A^2 + g_B^2)/2.
 - **A DAC code lowers the reading.** The first model run read the DAC step as -1.06 mV, so its threshold came out
   negative and every zero read as an error. A higher code raises the threshold, so the step is now code 0 less
   code 31, over 31, and a step of the other sign stops the bench.
@@ -31,20 +36,20 @@ second revision. The model's figures below are from signoff sim of the model ben
   the integrator's linear swing (0.25 V, reached at 120 mV) and is not judged, so the energy error is 0.27 dB,
   at 100 mV.
 - **No amplitude reaches a bit error rate of 1e-3.** The threshold of three steps less the largest trim error
-  of 1.5 mV leaves the zeros 0.8 to 1.7 sigma from it (tt: steps of 1.06 mV against 1.10 mV rms of noise;
-  slow_cold: 0.74 mV and 0.94 mV rms; slow_hot: 1.08 and 1.00; fast_cold: 1.13 and 1.30; fast_hot: 1.08 and
-  1.17), so the zeros alone keep the bit error rate between 2% (slow_hot) and 11% (slow_cold) whatever the
-  amplitude, and the stretch row has no figure. With a centred trim the zeros alone give 0.03% (slow_hot) to
-  0.4% (slow_cold). This is the zero margin of the noise review, and the next revision sizes the step from the
-  noise.
-- **Model records outside CI.** ``make model-sweep`` at tt (the model bench on commit 3f8647d with the later
-  refactor of its pulse decks, the same figures, then benches/model_sweep.py) swept 999 amplitudes 1 mV apart.
-  The linear swing ends at 122 mV. With a centred trim the bit error rate reaches 1e-3 at 20 mV, and with the
-  largest trim error of 1.5 mV at no amplitude. Counted over 10^6 zeros and 10^6 ones a point with Gaussian
-  noise at the model's sigma (seed 20261223), the rates agree with the Gaussian tails: zeros 1.81e-3 against
-  1.83e-3 with a centred trim and 6.25e-2 against 6.23e-2 with the 1.5 mV error, and 20 mV ones 3.3e-5
-  against 3.5e-5 and 4.58e-3 against 4.55e-3. The count checks the tails' arithmetic only, since the noise is
-  drawn from the same sigma.
+  of 1.5 mV leaves the zeros 0.7 to 1.6 sigma from it (tt: steps of 1.06 mV against 1.18 mV rms of noise;
+  slow_cold: 0.74 mV and 0.98 mV rms; slow_hot: 1.08 and 1.07; fast_cold: 1.13 and 1.35; fast_hot: 1.08 and
+  1.25), so the zeros alone keep the bit error rate between 2.6% (slow_hot) and 11% (slow_cold) whatever the
+  amplitude, and the stretch row has no figure. With a centred trim the zeros alone give 0.06% (slow_hot) to
+  0.6% (slow_cold), so slow_hot alone reaches 1e-3, from about 25 mV. This is the zero margin of the noise
+  review, and the next revision sizes the step from the noise.
+- **Model records outside CI.** benches/model_sweep.py, as ``make model-sweep`` runs it, on the tt folder of
+  the model runs swept 999 amplitudes 1 mV apart. The linear swing ends at 122 mV. No amplitude reaches a bit
+  error rate of 1e-3 at tt, with a centred trim (the zeros alone give 3.5e-3) or with the largest trim error of
+  1.5 mV. Counted over 10^6 zeros and 10^6 ones a point with Gaussian noise at the model's sigma (seed
+  20261223), the rates agree with the Gaussian tails: zeros 3.51e-3 against 3.50e-3 with a centred trim and
+  7.72e-2 against 7.71e-2 with the 1.5 mV error, and 20 mV ones 1.0e-4 against 1.1e-4 and 7.72e-3 against
+  7.73e-3. The count checks the tails' arithmetic only, since the noise is drawn from the same sigma. Before the
+  finer noise grid (commit 3f8647d), the same sweep put a centred trim at 1e-3 from 20 mV.
 - **Logic bench, what it cannot see.** The bench ran 272 cases in 9,110 bits with no failure, and the planted
   fault (the squarer null on DUMP's rise) gave 3,264. Slips tried on copies of the logic were caught, except a
   one-flop TRIM_EN synchronizer, whose only effect at zero delay is one bit less latency. In Icarus 13

@@ -65,7 +65,7 @@ electrical characteristics over the corners and the tester's trim procedure.
 | quad_skew | at most 1 code | 0 codes | tt only | skew, tt, schematic |
 | ota_skew | at most 1 code | 0.5 codes | tt only | skew, tt, schematic |
 | model_agreement | at most 1 dB | 0.27 dB (20 to 100 mV; 400 mV is past the linear swing, -0.28 dB, not judged) | tt only | model, tt, model against schematic |
-| min_amplitude (stretch) | at most 5 mV | no amplitude reaches a bit error rate of 1e-3 with the 1.5 mV trim error (20 mV with a centred trim, make model-sweep at tt) | none at any corner | model, all corners, .noise estimate |
+| min_amplitude (stretch) | at most 5 mV | no amplitude reaches a bit error rate of 1e-3 with the 1.5 mV trim error, nor with a centred trim | none at any corner; slow_hot reaches it from about 25 mV with a centred trim | model, all corners, .noise estimate (signoff sim on commit a64f149) |
 | logic_bench, logic_reset | 0 failures, 0 unknowns | 0 and 0 | no corners | logic_tb, Icarus |
 | flow_violations | 0 | 0 | no corners | logic_flow, stock OpenROAD flow |
 | flow_setup, flow_hold | at least 0 ns | 1.85 ns (slow), 0.127 ns (fast) | the flow's slow and fast corners, 5% derate | logic_flow |
