@@ -70,8 +70,9 @@ First review
      - medium
      - Two-flop synchronizer on BITCLK, rise detection after it, TRIM_DONE cleared while TRIM_EN is low, and the
        tester waits for TRIM_DONE for at most 16 bit periods.
-     - logic bench raising and dropping TRIM_EN at several phases; logic_reset
-     - no (logic bench comes with the model work)
+     - logic_tb, which raises and drops TRIM_EN at nine phases of the bit and in the middle of a search
+       (logic_bench), and its reset test (logic_reset)
+     - yes
    * - R7
      - core_law fitted raw outputs, so a 0.3 mV baseline read as 2.6 dB of error at 8 mV.
      - medium
@@ -192,8 +193,8 @@ reviewer. The table keeps both readings.
      - high
      - The threshold search starts only after the null has applied its final code.
      - the trim and rx benches raise TRIM_EN at the first BITCLK after the release and print the bit of
-       TRIM_DONE; the logic bench of the next work raises it after each of the first eight BITCLKs
-     - benches yes; logic bench no (listed)
+       TRIM_DONE; logic_tb raises it at the release and after each of the first eight BITCLKs
+     - yes
    * - W3
      - Without rounding, the null ends on the floor code and a reset in the field can move the threshold null
        by about 1.55 mV.
