@@ -5,7 +5,6 @@ import math
 import os
 import pathlib
 import re
-import sys
 
 import numpy as np
 
