@@ -159,12 +159,9 @@ Electrical characteristics
 --------------------------
 
 Unless a row says otherwise, the figures are from one whole run of CI on a clean clone, started on
-2026-12-23 at 06:36 (commit 3f8647d): typical is tt (1.2 V, 27 C), and the least and greatest are over the
+2026-12-23 at 07:57 (commit 1dde39d): typical is tt (1.2 V, 27 C), and the least and greatest are over the
 five corners tt, slow_cold and slow_hot (ss, 1.08 V, -40 and 85 C, resistors and capacitors wcs), fast_cold and
-fast_hot (ff, 1.32 V, -40 and 85 C, bcs). The model's noise and error rates are from signoff sim of the model
-bench at every corner on commit a64f149, which integrates the two windows' noise on a finer grid than the
-whole run's commit; the model's other figures are the same in both. Noise does not appear in any transient
-figure, because ngspice's devices are silent in transient. Every noise figure is a .noise estimate.
+fast_hot (ff, 1.32 V, -40 and 85 C, bcs). Noise does not appear in any transient figure, because ngspice's devices are silent in transient. Every noise figure is a .noise estimate.
 
 .. list-table::
    :header-rows: 1
@@ -418,9 +415,7 @@ window A. The threshold code in the trim register is kept.
 Curves
 ------
 
-Each plot is made by ``make plots`` (model/plots.py) from run folders named in its title: the model's curves
-from signoff sim of the model bench at every corner on commit a64f149, the drawn core's square law from the
-whole run named above.
+Each plot is made by ``make plots`` (model/plots.py) from the run folders of the whole run named above.
 
 .. figure:: img/bit_error_rate.png
 

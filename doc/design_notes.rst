@@ -7,8 +7,9 @@ Model and trim logic
 --------------------
 
 These notes come from building the receiver's model, the trim logic's bench and its OpenROAD flow on the
-second revision. The model's figures below are from signoff sim of the model bench at every corner on commit
-a64f149 unless an entry names another run.
+second revision. The model's figures below are from the whole run of 2026-12-23 at 07:57 (commit 1dde39d)
+unless an entry names another run. Signoff sim of the model bench at every corner on commit a64f149 gave the
+same figures.
 
 - **Model integrator deck at slow_cold.** With a diode load on ib_lna, which no block of that deck uses, the deck
   found no operating point at slow_cold (gmin and source stepping and the transient operating point all failed,
@@ -658,6 +659,51 @@ folder:
 
 The model, the flow and the logic bench added about 28 core-minutes with the model's fault. The trim bench
 alone still takes 140 of the 200 core-minute budget.
+
+The whole run of 07:57 (commit 1dde39d), with the model's finer noise grid and nothing else on the machine,
+took 53.4 minutes and 340 core-minutes (339 of user and 1 of system time), with the same figure for every row
+as the run of 06:36. The user time of a run moves with the load beside it, so this run is the budget's
+reference:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Core-minutes
+   * - trim
+     - 30 samples at tt
+     - 114.7
+   * - rx_mixed
+     - 5
+     - 53.7
+   * - dac
+     - 5
+     - 32.9
+   * - ota_loop
+     - 5
+     - 32.6
+   * - core_law on the drawn core
+     - 5, with DRC, LVS and extraction
+     - 29.0
+   * - core_law
+     - 5
+     - 15.8
+   * - model
+     - 5 (the transistor chain at tt alone)
+     - 14.6
+   * - rx_weak
+     - 1
+     - 10.4
+   * - core_windows, comparator, skew, squarer, phase
+     - 5, 5, 1 (three searches), 5, 5
+     - 26.3 together
+   * - logic_flow, ota_recovery, lna, logic_tb
+     - 1, 5, 5, 1
+     - 2.1 together
+   * - planted faults
+     - chopper (phase, 5), core input (model, tt), null edge (logic_tb)
+     - 8.5
 
 Timepoints and run length
 -------------------------

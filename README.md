@@ -27,9 +27,10 @@ self-timed from the comparator's decision and ends well before the next window A
 ## Results
 
 This revision chops the OTA, nulls the squarer and self-times DUMP, and it is not finished. The figures are
-from one whole `.ci/run` on a clean clone started on 2026-12-23 at 06:36 (commit 3f8647d), on the schematic
+from one whole `.ci/run` on a clean clone started on 2026-12-23 at 07:57 (commit 1dde39d), on the schematic
 unless a row says extracted or model; both configurations ended SIGNOFF OPEN, and every planted fault was
-caught. The circuits are unchanged since the run of 01:00 (commit 0ce401e). signoff/pending holds every row that is not met, with its reason, and doc/design_notes.rst
+caught. The run of 06:36 (commit 3f8647d) gave the same figure for every row. The circuits are unchanged since
+the run of 01:00 (commit 0ce401e). signoff/pending holds every row that is not met, with its reason, and doc/design_notes.rst
 the attempts behind each (rows open after this revision). The datasheet, doc/datasheet.rst, gives the
 electrical characteristics over the corners and the tester's trim procedure.
 
@@ -65,14 +66,14 @@ electrical characteristics over the corners and the tester's trim procedure.
 | quad_skew | at most 1 code | 0 codes | tt only | skew, tt, schematic |
 | ota_skew | at most 1 code | 0.5 codes | tt only | skew, tt, schematic |
 | model_agreement | at most 1 dB | 0.27 dB (20 to 100 mV; 400 mV is past the linear swing, -0.28 dB, not judged) | tt only | model, tt, model against schematic |
-| min_amplitude (stretch) | at most 5 mV | no amplitude reaches a bit error rate of 1e-3 with the 1.5 mV trim error, nor with a centred trim | none at any corner; slow_hot reaches it from about 25 mV with a centred trim | model, all corners, .noise estimate (signoff sim on commit a64f149) |
+| min_amplitude (stretch) | at most 5 mV | no amplitude reaches a bit error rate of 1e-3 with the 1.5 mV trim error, nor with a centred trim | none at any corner; slow_hot reaches it from about 25 mV with a centred trim | model, all corners, .noise estimate |
 | logic_bench, logic_reset | 0 failures, 0 unknowns | 0 and 0 | no corners | logic_tb, Icarus |
 | flow_violations | 0 | 0 | no corners | logic_flow, stock OpenROAD flow |
 | flow_setup, flow_hold | at least 0 ns | 1.85 ns (slow), 0.127 ns (fast) | the flow's slow and fast corners, 5% derate | logic_flow |
 
 The drawn core has zero DRC errors and an LVS match, and all four planted faults are caught (the same whole
-run, which took 66.0 minutes and 419 core-minutes of user and system time on 8 cores, over twice the 200
-core-minute budget).
+run, which took 53.4 minutes and 340 core-minutes of user and system time on 8 cores with nothing else on the
+machine, 1.7 times the 200 core-minute budget).
 DAC steps read about half their drawn 2.1 mV, because the summing nodes lose half of the DAC current, and the
 weak one reads about 7 mV at the comparator (rx_weak, tt), so the three-code threshold still sits between a
 weak one and a zero at tt.
