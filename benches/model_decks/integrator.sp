@@ -11,8 +11,8 @@ vrst rst_drive 0 pwl(0 0 13n 0 13.1n {vdd})
 rrst rst_drive rst_n 1k
 
 * CODE DRIVERS
-* DAC code 16 with the rounding unit on, so no empty bit leaves the comparator exactly balanced; the code bits
-* come from dac_codes.inc
+* DAC code 16 with the rounding unit on, so no empty bit leaves the comparator exactly balanced; the model bench
+* writes the code sources into integrator_stim.inc
 xd4 d4 code4_drive vdd 0 sg13g2_buf_1
 xd3 d3 code3_drive vdd 0 sg13g2_buf_1
 xd2 d2 code2_drive vdd 0 sg13g2_buf_1
