@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LOGIC   := build/logic/rx_logic.vvp build/logic/trim_bench.vvp
 RTL     := rtl/trim_sar.sv
 
-.PHONY: all logic stimulus layout layout-plot sim bench pytest signoff test clean crossings drift offsets model-sweep plots
+.PHONY: all logic stimulus layout layout-plot sim bench pytest signoff test clean crossings drift offsets model-sweep plots powerup
 
 all: logic
 
@@ -93,6 +93,12 @@ plots:
 # Ten mismatch samples trimmed at 27 C and 1.2 V, each decoded at -40 and 85 C at both supply limits, outside CI.
 drift: logic
 	signoff sim benches/offline.toml drift --corner tt --samples 10
+
+# POWER-UP RUNS
+# The receiver from VDD at zero at slow_cold, RST_N released after each wait of benches/patterns.py, against a
+# settled start with the same trimmed code, outside CI.
+powerup: logic
+	signoff sim benches/offline.toml powerup --corner slow_cold --samples 0
 
 # SQUARER NULL RUNS
 # The null against a bench offset half-way between two codes at tt and slow_hot, and a part forced to the

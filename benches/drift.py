@@ -26,19 +26,20 @@ def supply_lines(stepped):
     return [f"vdd vdd 0 pwl(0 {LOW_VDD} {start}n {LOW_VDD} {end}n {HIGH_VDD})"]
 
 
-def deck(env, temp, stepped, logic, emf, stop_ns):
+def deck(env, temp, supply, logic, emf, stop_ns, clock_fall_ns=2.0, release_ns=13.0, extra="", title=None):
+    """Receiver deck around the given supply lines; temp None keeps the corner's own temperature."""
     saved = VECTORS.replace("strobe", "xrx.strobe").replace("cmp_p cmp_n", "xrx.outp xrx.outn")
     return "\n".join([
-        f"drift: receiver at {temp} C",
+        title or f"drift: receiver at {temp} C",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
-        f".temp {temp}",
+        *([f".temp {temp}"] if temp is not None else []),
         f".include {ROOT / 'spice' / 'core.spice'}",
         f".include {ROOT / 'spice' / 'rx.spice'}",
-        *supply_lines(stepped),
-        "vclk clk_drive 0 pulse({vdd} 0 2n 80p 80p 5.92n 25n)",
+        *supply,
+        f"vclk clk_drive 0 pulse({{vdd}} 0 {clock_fall_ns:g}n 80p 80p 5.92n 25n)",
         "rclk clk_drive clk 50",
-        "vrst rst_drive 0 pwl(0 0 13n 0 13.1n {vdd})",
+        f"vrst rst_drive 0 pwl(0 0 {release_ns:g}n 0 {release_ns + 0.1:g}n {{vdd}})",
         "rrst rst_drive rst_n 1k",
         f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic}\"] delay=50p",
         f".include {ROOT / 'benches' / 'rx_top.inc'}",
@@ -46,12 +47,12 @@ def deck(env, temp, stepped, logic, emf, stop_ns):
         ".control",
         "set wr_vecnames",
         "set wr_singlescale",
-        f"save {saved}",
+        f"save {saved} {extra}".rstrip(),
         f"tran 0.2n {stop_ns:g}n 0 1n",
         "let strobe = v(xrx.strobe)",
         "let cmp_p = v(xrx.outp)",
         "let cmp_n = v(xrx.outn)",
-        f"wrdata drift.txt {VECTORS}",
+        f"wrdata drift.txt {VECTORS} {extra}".rstrip(),
         ".endc",
         ".end",
         "",
@@ -86,24 +87,30 @@ def trim_result(table, vdd):
     return code, squarer
 
 
-def decode(table):
-    """Errors and least margins of the two W 0 W 0 groups, and the squarer code after the null."""
-    samples, starts = strobe_samples(table, LOW_VDD, patterns.DRIFT_BITS)
+def decode_groups(table, vdd, groups, null_bits):
+    """Errors and least margins over groups of (first bit, pattern), and the squarer code after the null."""
+    last = max(first + len(pattern) for first, pattern in groups)
+    samples, starts = strobe_samples(table, vdd, last)
     time = column(table, "time")
-    expected = patterns.expected_bits(patterns.DRIFT_PATTERN)
     result = {"errors": 0, "one_margin_mv": np.inf, "zero_margin_mv": np.inf}
-    for first in (patterns.DRIFT_LOW_FIRST, patterns.DRIFT_HIGH_FIRST):
-        for offset, bit in enumerate(expected):
+    for first, pattern in groups:
+        for offset, bit in enumerate(patterns.expected_bits(pattern)):
             index = first + offset
-            decided = int(value_at(time, column(table, "rx_data"), starts[index + 1]) > 0.5 * LOW_VDD)
+            decided = int(value_at(time, column(table, "rx_data"), starts[index + 1]) > 0.5 * vdd)
             result["errors"] += decided != bit
             if bit:
                 result["one_margin_mv"] = min(result["one_margin_mv"], 1e3 * samples[index])
             else:
                 result["zero_margin_mv"] = min(result["zero_margin_mv"], -1e3 * samples[index])
-    when = starts[patterns.DRIFT_NULL_BITS] + 1e-9
-    result["squarer_code"] = word(table, [f"null{bit}" for bit in range(5, -1, -1)], when, LOW_VDD)
+    when = starts[null_bits] + 1e-9
+    result["squarer_code"] = word(table, [f"null{bit}" for bit in range(5, -1, -1)], when, vdd)
     return result
+
+
+def decode(table):
+    """Errors and least margins of the two W 0 W 0 groups, and the squarer code after the null."""
+    groups = [(first, patterns.DRIFT_PATTERN) for first in (patterns.DRIFT_LOW_FIRST, patterns.DRIFT_HIGH_FIRST)]
+    return decode_groups(table, LOW_VDD, groups, patterns.DRIFT_NULL_BITS)
 
 
 def main():
@@ -113,7 +120,7 @@ def main():
     trim_folder = top / "trim"
     trim_folder.mkdir(parents=True, exist_ok=True)
     trim_logic = logic_link(trim_folder, "rx_logic")
-    table = simulate(trim_folder, deck(env, TRIM_TEMP, False, trim_logic, emf_zero, SEARCH_STOP_NS))
+    table = simulate(trim_folder, deck(env, TRIM_TEMP, supply_lines(False), trim_logic, emf_zero, SEARCH_STOP_NS))
     code, squarer = trim_result(table, TRIM_VDD)
     print(f"trim_code = {code}")
     print(f"squarer_code_trim = {squarer}")
@@ -124,7 +131,7 @@ def main():
     for name, temp in TEMPS.items():
         folder = top / name
         logic = compile_logic(folder, code)
-        result = decode(simulate(folder, deck(env, temp, True, logic, emf, stop)))
+        result = decode(simulate(folder, deck(env, temp, supply_lines(True), logic, emf, stop)))
         errors += result["errors"]
         print(f"errors_{name} = {result['errors']}")
         print(f"one_margin_{name}_mv = {result['one_margin_mv']:.3f}")

@@ -44,6 +44,14 @@ DRIFT_HIGH_FIRST = DRIFT_NULL_BITS + len(DRIFT_PATTERN) + 1
 DRIFT_BITS = DRIFT_HIGH_FIRST + len(DRIFT_PATTERN)
 DRIFT_SUPPLY_STEP_NS = (BIT0_NS + (DRIFT_HIGH_FIRST - 1) * BIT_NS + 5, BIT0_NS + (DRIFT_HIGH_FIRST - 1) * BIT_NS + 35)
 
+# POWER-UP RUNS
+# the null takes bits 0 to 5 after the release, and every 400 mV one of the first data bits is followed by a
+# 20 mV one, which a part whose integrator has not settled reads low
+POWERUP_NULL_BITS = DRIFT_NULL_BITS
+POWERUP_PATTERN = "SW0SW0SW0SW0"
+POWERUP_RAMP_NS = 5.0
+POWERUP_WAITS_NS = (50, 100, 200, 500, 1000, 2000)
+
 
 def amplitudes_mv(pattern):
     """EMF peak of every data bit of a pattern, in mV."""

@@ -163,6 +163,10 @@ Unless a row says otherwise, the figures are from one whole run of CI on a clean
 five corners tt, slow_cold and slow_hot (ss, 1.08 V, -40 and 85 C, resistors and capacitors wcs), fast_cold and
 fast_hot (ff, 1.32 V, -40 and 85 C, bcs). Noise does not appear in any transient figure, because ngspice's devices are silent in transient. Every noise figure is a .noise estimate.
 
+The decode and margin rows use a threshold trimmed in the same run at each corner. A code trimmed at 27 C and
+1.2 V does not yet hold at -40 and 85 C, and the drift run (make drift, commit e01be65) fails every one of its
+ten samples.
+
 .. list-table::
    :header-rows: 1
    :widths: 26 12 11 11 11 12 17
@@ -175,19 +179,21 @@ fast_hot (ff, 1.32 V, -40 and 85 C, bcs). Noise does not appear in any transient
      - Limit
      - Source (bench)
    * - Bit errors, 24 bits of 20 mV ones
-     - tt
+     - tt, threshold trimmed in the same run
      -
      - 0
      -
      - 0
-     - schematic (rx_weak)
+     - schematic core (rx_weak); with the drawn core and the code of a 1.2 V, 27 C trim the 20 mV ones are
+       missed
    * - Bit errors, 24 bits mixing 20 and 400 mV ones
-     - five corners
+     - five corners, threshold trimmed in the same run at each
      - 0
      - 0
      - 4 (fast_cold)
      - 0, missed at fast_cold
-     - schematic (rx_mixed); the specification asks for the extracted core, not yet in the receiver
+     - schematic core (rx_mixed); with the drawn core and the code of a 1.2 V, 27 C trim it fails at tt,
+       slow_hot and fast_cold, and was not run at fast_hot
    * - Least margin at the comparator input, 20 mV pattern
      - tt
      -
@@ -397,7 +403,8 @@ The threshold is trimmed once per part, at test, with the part's own CLK and IBI
 threshold with the antenna input terminated, and then adds a fixed step of three codes.
 
 1. Terminate RF_IN in 75 ohm, so that no pulse reaches the receiver.
-2. Supply VDD at 1.2 V, run CLK at 40 MHz and IBIAS at 20 uA.
+2. Hold the part at 27 C, the temperature at which the trim is characterised. Supply VDD at 1.2 V, run CLK
+   at 40 MHz and IBIAS at 20 uA.
 3. Hold RST_N low for at least two CLK periods, then release it.
 4. Raise TRIM_EN. It may rise at any phase of BITCLK, and at the release itself.
 5. Wait for TRIM_DONE, at most 16 BITCLK periods after TRIM_EN rises. If TRIM_DONE has not risen by then,
@@ -406,7 +413,7 @@ threshold with the antenna input terminated, and then adds a fixed step of three
    offset is outside the DAC's reach. Fail the part.
 7. Read TRIM_CODE[4:0] while TRIM_DONE is high.
 8. Write TRIM_CODE into the microcontroller's trim register, which drives THR_CODE[4:0].
-9. Lower TRIM_EN. TRIM_DONE clears, and two BITCLK periods later the DAC takes THR_CODE.
+9. Lower TRIM_EN. On the third BITCLK rise after that, TRIM_DONE clears and the DAC takes THR_CODE.
 
 If TRIM_EN falls before TRIM_DONE, the search stops and TRIM_DONE stays low, and a new rise of TRIM_EN starts
 the search again. A reset in the field repeats the squarer null, which needs only that no pulse arrives in

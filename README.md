@@ -36,8 +36,8 @@ electrical characteristics over the corners and the tester's trim procedure.
 
 | Row | Limit | tt | Worst corner | Run |
 |---|---|---|---|---|
-| decode_20mv | 0 errors | 0 errors, least margin 3.48 mV | tt only | rx_weak, tt, schematic |
-| decode_mixed | 0 errors | 0 errors | 4 errors at fast_cold (zeros after a 400 mV one); 0 at slow_cold, slow_hot and fast_hot | rx_mixed, all corners, schematic |
+| decode_20mv | 0 errors | 0 errors, least margin 3.48 mV | tt only | rx_weak, tt, schematic core, threshold trimmed in the same run |
+| decode_mixed | 0 errors | 0 errors | 4 errors at fast_cold (zeros after a 400 mV one); 0 at slow_cold, slow_hot and fast_hot | rx_mixed, all corners, schematic core, threshold trimmed in the same run at each corner |
 | supply_power | at most 18 mW | 9.76 mW | tt only | rx_weak, tt, schematic |
 | square_law | at most 1.5 dB | 0.34 dB | 0.70 dB (slow_hot) | core_law with the carrier stepped at 20 ps, all corners, schematic |
 | square_law, drawn | at most 1.5 dB | 0.45 dB | 5.33 dB (slow_cold); 0.90 dB at fast_cold | core_law on core alone, all corners, extracted |
@@ -76,7 +76,12 @@ run, which took 53.4 minutes and 340 core-minutes of user and system time on 8 c
 machine, 1.7 times the 200 core-minute budget).
 DAC steps read about half their drawn 2.1 mV, because the summing nodes lose half of the DAC current, and the
 weak one reads about 7 mV at the comparator (rx_weak, tt), so the three-code threshold still sits between a
-weak one and a zero at tt.
+weak one and a zero at tt with the schematic core; with the drawn core a weak one does not reach it.
+
+Both decode rows hold only for the schematic core with a threshold trimmed in the same run at that corner. With
+the drawn core's extracted netlist in the receiver and the code of a trim at 1.2 V and 27 C, the 20 mV ones are
+missed at tt, and the mixed pattern fails at tt, slow_hot and fast_cold. That case was not run at fast_hot, nor
+at slow_cold from a settled start.
 
 ## Set-up
 
@@ -90,7 +95,8 @@ make test
 core. `make sim` runs the whole receiver at tt and prints the decoded bits, the errors and the supply power.
 `make bench BENCH=core_law CORNER=slow_hot` runs one bench at one corner. `make drift` and `make crossings`
 run the drift samples and the crossing runs of benches/offline.toml, which are too long for CI, and
-`make offsets` the squarer null against an offset at 9.5 codes and with a forced code. `make model-sweep`
+`make offsets` the squarer null against an offset at 9.5 codes and with a forced code. `make powerup` starts
+the receiver from VDD at zero at slow_cold and releases RST_N after a range of waits. `make model-sweep`
 runs the model bench at one corner and then a fine amplitude sweep and counted bit errors from its block runs.
 `make flow` runs the trim logic through the stock OpenROAD flow alone. `make plots` draws the datasheet's
 curves from the run folders of a whole run, and needs matplotlib (`python3 -m pip install matplotlib`).
