@@ -49,7 +49,8 @@ Pins
      - 20 uA reference current into the macro
    * - RST_N
      - in
-     - logic and phase reset, active low, retimed to CLK inside the macro
+     - logic and phase reset, active low, retimed to CLK inside the macro; low for at least 1 us after
+       power-up
    * - TRIM_EN
      - in
      - runs the threshold search while high
@@ -154,6 +155,40 @@ on the first CLK falling edge after the second rising edge that follows the rele
 
 After the release the logic holds window B closed for the first six bits and nulls the squarer on window A
 alone. RX_DATA carries received data from the eighth bit period after the release.
+
+Power-up
+~~~~~~~~
+
+RST_N must stay low for at least 1 us after VDD, IBIAS and CLK are all applied, so that the bias and
+common-mode nodes settle before the squarer null. A reset of a part that is already powered needs two CLK
+periods. The wait comes from the power-up run at slow_cold (make powerup, commit 1563395): VDD rises from zero
+in 5 ns with no initial condition, the threshold code is the one trimmed at that corner, and every 400 mV one
+of the first data bits is followed by a 20 mV one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 36
+
+   * - RST_N released after VDD
+     - Errors in 12 data bits
+     - Squarer null code
+     - Note
+   * - 50 ns
+     - 2
+     - 31
+     - VCM at 0.23 V at the release, against 0.53 V settled; the code stays until the next reset
+   * - 100 ns, 200 ns
+     - 2, 1
+     - 32
+     - the weak ones after 400 mV ones read as low as -29.5 mV
+   * - 500 ns
+     - 0
+     - 32
+     - the squarer's outputs still 0.13 V above their settled level
+   * - 1 us, 2 us
+     - 0
+     - 32
+     - the same margins within 0.08 mV as a start from the settled operating point
 
 Electrical characteristics
 --------------------------
@@ -405,7 +440,8 @@ threshold with the antenna input terminated, and then adds a fixed step of three
 1. Terminate RF_IN in 75 ohm, so that no pulse reaches the receiver.
 2. Hold the part at 27 C, the temperature at which the trim is characterised. Supply VDD at 1.2 V, run CLK
    at 40 MHz and IBIAS at 20 uA.
-3. Hold RST_N low for at least two CLK periods, then release it.
+3. Hold RST_N low for at least 1 us after VDD, IBIAS and CLK are all applied, and for at least two CLK
+   periods in a later reset, then release it.
 4. Raise TRIM_EN. It may rise at any phase of BITCLK, and at the release itself.
 5. Wait for TRIM_DONE, at most 16 BITCLK periods after TRIM_EN rises. If TRIM_DONE has not risen by then,
    fail the part.

@@ -317,6 +317,21 @@ another run; the attempts are the notes above and in the sections that follow, i
   would, and the schematic core at slow_cold keeps the law within 0.39 dB.
 - **drift_margins and drift_errors** (outside CI). See the drift of a trimmed part above.
 
+Power-up
+--------
+
+- **A release soon after power-up.** The squarer biases the gates of its quad and bottom pair through 0.15/1 um
+  PMOS in triode, hundreds of kilohms each, so they charge slowly after VDD rises, slowest at slow_cold. In make
+  powerup (commit 1563395, slow_cold, VDD from zero in 5 ns, threshold code 19 trimmed at that corner, a 20 mV
+  one after each 400 mV one from the first data bit) a release of RST_N 50 ns after VDD found VCM at 0.23 V
+  against 0.53 V settled and the squarer's outputs at 0.49 and 0.07 V against 0.55 V. The null ended on squarer
+  code 31 against 32 from a settled start, and 2 of the 4 weak ones were missed. A release after 100 ns missed 2
+  and after 200 ns 1, with the squarer's outputs still near 1 V at bit 0. After 500 ns there were no errors, but
+  the outputs sat 0.13 V above their settled level and the weak margin was 0.25 mV lower. After 1 us and 2 us the
+  run matched the settled start (one margins 3.27 and 3.34 against 3.26 mV, zero margins 2.00 mV, code 32). The
+  datasheet asks for RST_N to stay low at least 1 us after power-up, and the run stays as make powerup with its
+  two rows in benches/offline.toml, outside CI.
+
 LNA
 ---
 

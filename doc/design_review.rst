@@ -330,3 +330,24 @@ transfer for T = 6 ns and D = 25 ns, the comparator's noise bandwidth of 1/(2 T_
 1.93 mV sigma from the pair's area, the operating point and noise run of the integrator with window B
 conducting, the read_slang synthesis (247 cells, 36 flip-flops), and the budgets of the DAC code (12.5 ns) and
 the squarer code (5 ns).
+
+Fifth review: power-up
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 28 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - P1
+     - RST_N released 50 ns after VDD at slow_cold: weak ones after 400 mV ones missed, squarer null one code
+       off until the next reset.
+     - medium
+     - Datasheet wait of 1 us before the release.
+     - make powerup, outside CI
+     - yes

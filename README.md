@@ -113,7 +113,7 @@ CI prints.
 | RF_IN | in | antenna through the chip's pad and ESD diodes |
 | CLK | in | 40 MHz, low for 6 ns; every low phase is a window |
 | IBIAS | in | 20 uA reference current |
-| RST_N | in | logic and phase reset, active low, retimed to CLK inside the macro |
+| RST_N | in | logic and phase reset, active low, retimed to CLK inside the macro; low for at least 1 us after power-up |
 | TRIM_EN | in | runs the threshold search while high |
 | THR_CODE[4:0] | in | threshold code from the microcontroller's trim register |
 | RX_DATA | out | decoded bit, valid from 2 ns after STROBE until the next strobe |
