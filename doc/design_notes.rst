@@ -720,6 +720,50 @@ reference:
      - chopper (phase, 5), core input (model, tt), null edge (logic_tb)
      - 8.5
 
+The whole run of 2026-12-24 at 00:50 (commit aafbddd, a clean clone, empty HOME, nothing else on the machine)
+gave every figure that the README takes from the run of 07:57. It took 56.9 minutes and 366.5 core-minutes
+(365.5 of user and 1.0 of system time), each run timed from the first to the last file of its folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Core-minutes
+   * - trim
+     - 30 samples at tt
+     - 132.2
+   * - rx_mixed
+     - 5
+     - 51.8
+   * - dac
+     - 5
+     - 36.5
+   * - ota_loop
+     - 5
+     - 35.6
+   * - core_law on the drawn core
+     - 5, with DRC, LVS and extraction
+     - 32.1
+   * - model
+     - 5 (the transistor chain at tt alone)
+     - 15.8
+   * - core_law
+     - 5
+     - 14.8
+   * - rx_weak
+     - 1
+     - 9.8
+   * - core_windows, comparator, skew, squarer, phase
+     - 5, 5, 1 (three searches), 5, 5
+     - 27.4 together
+   * - logic_flow, ota_recovery, lna, logic_tb
+     - 1, 5, 5, 1
+     - 2.0 together
+   * - planted faults
+     - chopper (phase, 5), core input (model, tt), null edge (logic_tb), quad leg (layout)
+     - 7.1
+
 Timepoints and run length
 -------------------------
 
