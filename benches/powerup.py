@@ -53,10 +53,10 @@ def decode_run(env, folder, code, wait_ns):
                 extra=" ".join(PROBES.values()), title="powerup: receiver at the corner")
     table = simulate(folder, text)
     time = column(table, "time")
+    bit0 = 1e-9 * (release + RELEASE_TO_BIT0_NS)
     probes = {}
     for name, vector in PROBES.items():
         values = column(table, vector)
-        bit0 = 1e-9 * (release + RELEASE_TO_BIT0_NS)
         probes[name] = (value_at(time, values, 1e-9 * release), value_at(time, values, bit0))
     inside = time >= 1e-9 * release
     table = {name: values[inside] for name, values in table.items()}
