@@ -764,6 +764,10 @@ gave every figure that the README takes from the run of 07:57. It took 56.9 minu
      - chopper (phase, 5), core input (model, tt), null edge (logic_tb), quad leg (layout)
      - 7.1
 
+A second whole run on a clean clone, of commit 946a4a5 at 01:59 (the same benches, nothing else on the machine),
+gave identical figures for every row of both configurations in 60.4 minutes and 394.4 core-minutes (393.3 of
+user and 1.1 of system time). The user time of identical runs thus moves by about 8%.
+
 Timepoints and run length
 -------------------------
 
