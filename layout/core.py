@@ -321,10 +321,17 @@ def tapped(tap, devices):
 def ends_tapped(tap, devices, run=20.0):
     """Substrate taps at the ends of an NMOS row and wherever a run of devices passes 20 um (LU.b).
 
-    The taps are chosen from both ends towards the middle, so a symmetric row stays symmetric.
+    The taps are chosen from both ends towards the middle, so a symmetric row stays symmetric. A row
+    whose two halves differ can keep a longer run in its middle, so the row is then walked from the
+    left. The active areas of two taps lie 1.3 um further apart than the run between them, so LU.b's
+    20 um from a tap holds up to a run of 38 um: a longer run of several devices takes a tap where it
+    passes 38 um, and a lone device over 38 um stops the script.
     """
+    reach = 2 * run - 2.0
     widths = [device.width + GAP for device in devices]
     count = len(devices)
+    if max(widths) > reach:
+        sys.exit(f"core.py: a device over {reach:.0f} um leaves its middle over {run:.0f} um from a tap (LU.b)")
     cuts, length = set(), 0.0       # a cut k is a tap after device k
     for index in range((count + 1) // 2):
         if length > 0 and length + widths[index] > run:
@@ -334,6 +341,14 @@ def ends_tapped(tap, devices, run=20.0):
     if 2 * length - (widths[count // 2] if count % 2 else 0) > run:
         middle = count // 2
         cuts.update({middle - 1} if count % 2 == 0 else {middle - 1, middle})
+    length = 0.0
+    for index in range(count):
+        if index - 1 in cuts:
+            length = 0.0
+        elif length > 0 and length + widths[index] > reach:
+            cuts.add(index - 1)
+            length = 0.0
+        length += widths[index]
     items = [tap()]
     for index, device in enumerate(devices):
         items.append(device)
