@@ -768,6 +768,14 @@ A second whole run on a clean clone, of commit 946a4a5 at 01:59 (the same benche
 gave identical figures for every row of both configurations in 60.4 minutes and 394.4 core-minutes (393.3 of
 user and 1.1 of system time). The user time of identical runs thus moves by about 8%.
 
+The whole run of 2026-12-24 at 20:14 on a clean clone of commit e415a5c, whose drawn core has two more substrate
+taps in the squarer's bias row, took 74.2 minutes and 483.4 core-minutes (481.5 of user and 1.9 of system time),
+nothing else on the machine. It gave 25 of 31 rows met, all four planted faults caught, DRC, LVS and extraction
+clean, and square_law on the drawn core at 0.449, 0.456, 0.447, 0.900 and 5.326 dB (tt, slow_hot, fast_hot,
+fast_cold, slow_cold). Each large bench took 20 to 38% longer than at 00:50, timed as above: trim 179.0, rx_mixed
+71.4, dac 45.9, ota_loop 45.7, core_law on the drawn core 38.6, core_law 21.4, model 19.6 and rx_weak 14.0
+core-minutes.
+
 Timepoints and run length
 -------------------------
 
