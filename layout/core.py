@@ -319,13 +319,13 @@ def tapped(tap, devices):
 
 
 def ends_tapped(tap, devices, run=20.0):
-    """Substrate taps at the ends of an NMOS row and wherever a run of devices passes 20 um (LU.b).
+    """Substrate taps at the ends of an NMOS row and between its devices, within 20 um of its N+ (LU.b).
 
-    The taps are chosen from both ends towards the middle, so a symmetric row stays symmetric. A row
-    whose two halves differ can keep a longer run in its middle, so the row is then walked from the
-    left. The active areas of two taps lie 1.3 um further apart than the run between them, so LU.b's
-    20 um from a tap holds up to a run of 38 um: a longer run of several devices takes a tap where it
-    passes 38 um, and a lone device over 38 um stops the script.
+    The taps are chosen from both ends towards the middle, one where a run of devices passes 20 um, so
+    a symmetric row stays symmetric. A row whose two halves differ can keep a longer run in its middle,
+    so the row is then walked from the left. The active areas of two taps lie 1.3 um further apart than
+    the run between them, so LU.b's 20 um from a tap holds up to a run of 38 um: a longer run of several
+    devices takes a tap where it passes 38 um, and a lone device over 38 um stops the script.
     """
     reach = 2 * run - 2.0
     widths = [device.width + GAP for device in devices]
