@@ -133,6 +133,12 @@ self-times DUMP and counts the level plan in threshold steps.
   capacitors now sit beside the pair and the quad. R_in beside the window lines took 14 fF each and gave a
   44 mV baseline; the switches now face away from them. The rest were rule fixes (contact overhang, minimum
   metal area, the 5 nm grid, latch-up tap distance).
+- **Latch-up taps in a row whose halves differ.** Taps chosen from both ends of a row towards the middle
+  assume a symmetric row. The squarer's bias row has two 36 um stack devices near its middle, and there the
+  mirrored choice left runs of 40.7 and 53.9 um between taps, with parts of N+ active over 20 um from any tie
+  (LU.b), which the kit's deck does not flag. The layout script now walks each row after the mirrored choice
+  and puts a tap where a run of several devices passes 38 um; the bias row has two more taps (whole run of
+  2026-12-24, 20:14: DRC, LVS and extraction clean, square_law unchanged).
 - **Drawn core without the clear.** The first whole run with the clear had it in the schematic only, so the
   drawn core's LVS failed (22 devices short) and the planted layout fault had nothing to catch. The clear is
   now drawn: its three transmission gates in an NMOS and a PMOS row, each gate in two halves mirrored about
